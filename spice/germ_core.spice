@@ -1,0 +1,32 @@
+* GERM mixer core: the seven leaf cells with estimated wire loads between them
+
+.subckt germ_core vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] sel[1] sel[0]
+xcore vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] sel[1] sel[0] vbias vbias germ_core_loop
+.ends germ_core
+
+* the replica bias loop closes between vbias and vbase, which the stability bench opens
+.subckt germ_core_loop vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] sel[1] sel[0] vbias vbase
+xgm vcc gnd rfp rfn emp emn iref en vbias vbase ibal ibif ibdet germ_gm
+xbal vcc gnd lo lop lon ibal en germ_lobal
+xquad vcc gnd emp emn lop lon outp outn en germ_quad
+xload vcc gnd outp outn ifcm germ_load
+xdac vcc gnd outp outn code[3] code[2] code[1] code[0] germ_dac
+xif vcc gnd outp outn ifp ifn ibif en germ_ifamp
+xdet vcc gnd lo vbias ifcm sel[1] sel[0] ibdet en test germ_lodet
+
+* wire loads
+xwrfp rfp gnd cparasitic C=4f
+xwrfn rfn gnd cparasitic C=4f
+xwlo lo gnd cparasitic C=4f
+xwemp emp gnd cparasitic C=5f
+xwemn emn gnd cparasitic C=5f
+xwlop lop gnd cparasitic C=6f
+xwlon lon gnd cparasitic C=6f
+xwoutp outp gnd cparasitic C=15f
+xwoutn outn gnd cparasitic C=15f
+xwifp ifp gnd cparasitic C=10f
+xwifn ifn gnd cparasitic C=10f
+xwbias vbias gnd cparasitic C=10f
+xwcm ifcm gnd cparasitic C=10f
+xwtest test gnd cparasitic C=10f
+.ends germ_core_loop
