@@ -49,3 +49,11 @@ loads and 4 ohm emitters to 3 mA with 140 ohm loads and 3 ohm emitters. A larger
 is set by the pole there rather than by the current, so the balun stayed at 6 mA. With the new
 sizes, scratch runs gave 7.3 dB at slow_hot and 11.7 dB at typical, 30.3 mW at typical without the
 detector, and 0.51 dB of compression at code 0 at fast_cold.
+
+Open warnings
+-------------
+
+Every transient logs OSDI warnings from the kit's r3_cmc resistor model that V(i2,c) or V(i1,c)
+is greater than specified by vmax, for resistors whose terminals sit near VCC over the grounded
+substrate (the quad and balun loads, the DAC branches, the centre tap). The warning comes from
+the model's own voltage check. It has not been traced further, and no figure is derived from it.
