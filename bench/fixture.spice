@@ -35,8 +35,9 @@ cpadp ifp 0 50f
 cpadn ifn 0 50f
 .ends germ_if_load
 
-* test pin: tester input
+* test pin: its pad and the tester input
 .subckt germ_test_load test
+cpad test 0 30f
 rin test 0 1meg
 cin test 0 2p
 .ends germ_test_load

@@ -17,13 +17,14 @@ xtest test germ_test_load
 + v(xdut.xcore.xgm.b1) v(xdut.xcore.xgm.b2) v(xdut.xcore.xgm.e1) v(xdut.xcore.xgm.e2)
 + v(xdut.xcore.xgm.brep) v(xdut.xcore.xgm.erep) v(xdut.xcore.xbal.vbb) v(xdut.xcore.xbal.tail)
 + v(xdut.xcore.xif.bp) v(xdut.xcore.xif.bn) v(xdut.xcore.xif.e1) v(xdut.xcore.xif.e2)
-+ v(xdut.xcore.xif.brep) v(xdut.xcore.xif.erep)
++ v(xdut.xcore.xif.brep) v(xdut.xcore.xif.erep) v(xdut.xcore.xdet.det_base) v(xdut.xcore.xdet.det_emitter)
++ v(xdut.xcore.xdet.replica) v(xdut.xcore.xdet.replica_emitter)
 
 * samples 4000 to 6000 (2 to 3 ns at 0.5 ps) hold 93 lo and 94 rf periods
 .control
 tran 0.5p 3n 0 0.5p
 linearize
-let vbe = vector(13) * 0
+let vbe = vector(14) * 0
 let d = v(xdut.xcore.xgm.b1) - v(xdut.xcore.xgm.e1)
 let vbe[0] = abs(mean(d[4000,6000]))
 let d = v(xdut.xcore.xgm.b2) - v(xdut.xcore.xgm.e2)
@@ -48,6 +49,10 @@ let d = v(xdut.xcore.xif.bn) - v(xdut.xcore.xif.e2)
 let vbe[10] = abs(mean(d[4000,6000]))
 let d = v(xdut.xcore.xif.brep) - v(xdut.xcore.xif.erep)
 let vbe[11] = abs(mean(d[4000,6000]))
+let d = v(xdut.xcore.xdet.det_base) - v(xdut.xcore.xdet.det_emitter)
+let vbe[12] = abs(mean(d[4000,6000]))
+let d = v(xdut.xcore.xdet.replica) - v(xdut.xcore.xdet.replica_emitter)
+let vbe[13] = abs(mean(d[4000,6000]))
 let vbe_max_v = vecmax(vbe)
 let iref_v = mean(v(iref)[4000,6000])
 print iref_v
