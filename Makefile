@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cases test conv signoff pending check clean
+.PHONY: all netlists cases test conv signoff pending check results clean
 
 all: netlists
 
@@ -37,6 +37,10 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 check: netlists test signoff pending
+
+# README's results table from the last sign-off run
+results:
+	tclsh doc/results.tcl build/signoff/germ/spec signoff/germ.limits.toml README.md
 
 clean:
 	rm -rf build
