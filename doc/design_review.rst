@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the
-plan, and again later from the plan alone. Each finding below is a failing case worked by hand. The
-last column names the bench or test that shows the fix, and says plainly where nothing covers it
-yet. Bench figures are from the transistor-level schematic (no layout has been drawn).
+The plan was reviewed twice before design work, each time with only the specification and the
+plan to hand. Each finding below is a failing case worked by hand through the plan. The last
+column names the bench or test that shows the fix, and says plainly where nothing covers it yet.
+The benches judge the transistor-level schematic, because no layout has been drawn.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ yet. Bench figures are from the transistor-level schematic (no layout has been d
      - A model cubic written as x - x^3/(3 X3^2) reads its intercept 6 dB high.
      - high
      - The model uses x - 4 x^3/(3 A^2), whose intercept is exactly A.
-     - not covered yet: the model is not built
+     - not covered yet, because the model is not built
    * - DR4
      - Two tones 100 MHz apart put their products between the bins of a 1 ns window.
      - medium
@@ -42,13 +42,13 @@ yet. Bench figures are from the transistor-level schematic (no layout has been d
      - Sixteen codes at 1.5 ns need TCK above its rating and above the period the flow signs off.
      - medium
      - The sweep runs at TCK = 2 ns with the frame shifted in while the LO is off.
-     - not covered yet: the sweep bench and the flow are not built
+     - not covered yet, because the sweep bench and the flow are not built
    * - DR6
      - An NMOS clamp with its gate at VCC can't pull the quad bases, which sit near VCC, onto
        their emitters.
      - high
-     - PMOS clamps on the quad (gate at EN), NMOS clamps where bases sit near ground; the balun
-       bases are pulled to ground when disabled.
+     - PMOS clamps on the quad (gate at EN) and NMOS clamps where bases sit near ground. The
+       balun bases are pulled to ground when disabled.
      - off (vbe_max_v)
    * - DR7
      - With the bias cut, the bench's 100 uA drives the IREF pin up to the source's compliance.
@@ -79,13 +79,13 @@ yet. Bench figures are from the transistor-level schematic (no layout has been d
        the sequencer can wake in sweep or hold mode with a random counter, ignoring G.
      - high
      - EN must be held low from power-up until VCC is within 1.5 to 1.6 V, for at least 4 TCK
-       periods or 10 ns, whichever is longer; the extender drives EN from its own power-good
+       periods or 10 ns, whichever is longer. The extender drives EN from its own power-good
        signal. The rule goes into the sequencer's description and the datasheet.
-     - not covered yet: the sequencer is not built; pending row review_power_up_reset
+     - not covered yet, because the sequencer is not built (pending row review_power_up_reset)
    * - R2-2
      - The frame does not state TDI's idle level, the start bit's value or what the parity
        covers, so a UART-style tester and a shift-register design can drop each other's frames.
      - medium
      - TDI idles low, the start bit is 1, and even parity covers mode, sel and the parity bit
        itself, not the start bit.
-     - not covered yet: the sequencer is not built; pending row review_frame_format
+     - not covered yet, because the sequencer is not built (pending row review_frame_format)

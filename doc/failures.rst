@@ -37,7 +37,7 @@ Loop-gain measurement read the wrong margin
 
 The first version of meas/loopgain.tcl took the current-injection ratio with the wrong sign and
 read 191 degrees on a loop whose margin is 65.7 degrees. The test that runs a loaded loop of known
-gain through ngspice caught it; the ratio now follows the probe's sign and the test reads 65.66.
+gain through ngspice caught it. The ratio now follows the probe's sign, and the test reads 65.66.
 
 Conversion gain short at slow_hot
 ---------------------------------
