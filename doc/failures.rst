@@ -10,7 +10,7 @@ LO match shorted the balun bias
 The first LO network was a series DC block followed by a shunt inductor to ground at the lo pad.
 The inductor also grounded the balun's base bias, so the balun carried no current and the quad
 saw no LO. The network is now a DC block and a series inductor (60 pH), which leaves the pad at
-the balun's own bias and gives about 200 mV peak differential at the quad bases.
+the balun's own bias and gives about 190 mV peak differential at the quad bases at typical.
 
 IF amplifier lost gain after the RF was turned on
 -------------------------------------------------

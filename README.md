@@ -6,8 +6,8 @@ over 0 to 85 C. A 4-bit code sets the conversion gain over more than 10 dB while
 stays fixed. It forms one receive channel of a network-analyser frequency extender.
 
 The Gilbert stack fits the low supply because the transconductor's npn13G2 devices run in moderate
-saturation, with their base-collector junction forward biased by about 0.3 to 0.4 V. A replica
-mirror sets that bias, and the bias bench prints it at 1.5 V and 0 C.
+saturation, with their base-collector junction forward biased by 0.33 to 0.39 V at 1.5 V and
+0 C. A replica mirror sets that bias, and the bias bench prints it.
 
 ```
  RF 50R --[lattice balun + match]--> rfp/rfn --> germ_gm (pseudo-diff, Re, replica bias) --+
