@@ -15,7 +15,7 @@ xifload ifp ifn germ_if_load
 xtest test germ_test_load
 
 .save v(ifp) v(ifn) v(lo) v(xdut.xcore.emp) v(xdut.xcore.emn) v(xdut.xcore.lop) v(xdut.xcore.lon)
-+ v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.vbias)
++ v(xdut.xcore.outp) v(xdut.xcore.outn)
 + v(xdut.xcore.xgm.e1) v(xdut.xcore.xgm.e2) v(xdut.xcore.xgm.crep) v(xdut.xcore.xgm.erep)
 + v(xdut.xcore.xbal.tail) v(xdut.xcore.xif.e1) v(xdut.xcore.xif.e2)
 + v(xdut.xcore.xif.rep) v(xdut.xcore.xif.erep) v(xdut.xcore.xdet.det_out) v(xdut.xcore.xdet.det_emitter)
@@ -34,7 +34,7 @@ alterparam early = 15
 alterparam tsw = 3n
 reset
 tran 0.5p 6n 0 0.5p
-let vce = vector(15) * 0
+let vce = vector(14) * 0
 let vce[0] = vecmax(v(xdut.xcore.emp) - v(xdut.xcore.xgm.e1))
 let vce[1] = vecmax(v(xdut.xcore.emn) - v(xdut.xcore.xgm.e2))
 let vce[2] = vecmax(v(xdut.xcore.xgm.crep) - v(xdut.xcore.xgm.erep))
@@ -47,9 +47,8 @@ let vce[8] = vecmax(v(xdut.xcore.outp) - v(xdut.xcore.emn))
 let vce[9] = vecmax(v(ifn) - v(xdut.xcore.xif.e1))
 let vce[10] = vecmax(v(ifp) - v(xdut.xcore.xif.e2))
 let vce[11] = vecmax(v(xdut.xcore.xif.rep) - v(xdut.xcore.xif.erep))
-let vce[12] = vecmax(v(xdut.vbias) - v(xdut.xcore.xgm.crep))
-let vce[13] = vecmax(v(xdut.xcore.xdet.det_out) - v(xdut.xcore.xdet.det_emitter))
-let vce[14] = vecmax(v(xdut.xcore.xdet.replica) - v(xdut.xcore.xdet.replica_emitter))
+let vce[12] = vecmax(v(xdut.xcore.xdet.det_out) - v(xdut.xcore.xdet.det_emitter))
+let vce[13] = vecmax(v(xdut.xcore.xdet.replica) - v(xdut.xcore.xdet.replica_emitter))
 let vce_max_v = vecmax(vce)
 print vce_max_v
 linearize

@@ -50,6 +50,18 @@ is set by the pole there rather than by the current, so the balun stayed at 6 mA
 sizes, scratch runs gave 7.3 dB at slow_hot and 11.7 dB at typical, 30.3 mW at typical without the
 detector, and 0.51 dB of compression at code 0 at fast_cold.
 
+Bench slips
+-----------
+
+The large bench first printed a largest Vce of 12 V. Its list was made with vector(13), which
+holds 0 to 12 rather than zeros, and the last entry was never overwritten. The list is now
+cleared with vector(n) * 0. The same list also held the Vds of the NMOS that holds the replica
+collector, which is no HBT. It was taken out, and the figure, 1.28 V at fast_cold, is an HBT's.
+
+The noise bench first saved only the IF nodes with .save, and ngspice then kept no data for
+.noise ("no data saved for Noise analysis"). The .noise runs now come first with everything
+saved, and the transient that follows saves only the IF nodes.
+
 Open warnings
 -------------
 
