@@ -4,10 +4,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all netlists cases test conv signoff pending check results clean
+.PHONY: all netlists layouts cases test conv signoff pending check results clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS)
 
@@ -20,6 +23,19 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  rc=$$?; [ $$rc -eq 0 ] || [ $$rc -eq 10 ] || { cat $@.log; exit 1; }
 	@grep -q '^\*\*\.subckt $*' $@ || { cat $@.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+layouts: $(LAYOUTS)
+
+# the kit's npn13G2 PCell at Nx = 3, read by the layout scripts
+build/layout/npn13g2_nx%.gds: layout/npn13g2.py
+	@mkdir -p $(@D)
+	klayout -b -r $< -rd nx=$* -rd out=$@ > $@.log 2>&1 || { cat $@.log; exit 1; }
+
+# one Magic script a drawn block, run from the repository's root; it writes build/layout/BLOCK.gds
+build/layout/%.gds: layout/%.tcl build/layout/npn13g2_nx3.gds
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "no layout in $@"; exit 1; }
+
 cases:
 	tclsh tests/cases/gen.tcl
 
@@ -30,13 +46,13 @@ test:
 conv: netlists
 	signoff sim signoff/germ.toml conv --corner tt
 
-signoff: netlists
+signoff: netlists layouts
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: netlists test signoff pending
+check: netlists layouts test signoff pending
 
 # README's results table from the last sign-off run
 results:
