@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+BLOCKS := $(basename $(notdir $(wildcard layout/germ_*.tcl)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
 .PHONY: all netlists layouts cases test conv signoff pending check results clean
@@ -25,13 +25,13 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 
 layouts: $(LAYOUTS)
 
-# the kit's npn13G2 PCell at Nx = 3, read by the layout scripts
-build/layout/npn13g2_nx%.gds: layout/npn13g2.py
+# the kit's npn13G2 PCell at a given Nx, read by the layout scripts
+build/layout/npn13g2_nx%.gds: layout/kitcell.py
 	@mkdir -p $(@D)
-	klayout -b -r $< -rd nx=$* -rd out=$@ > $@.log 2>&1 || { cat $@.log; exit 1; }
+	klayout -b -r $< -rd device=npn13G2 -rd params=Nx=$* -rd name=npn13g2_nx$* -rd out=$@ > $@.log 2>&1 || { cat $@.log; exit 1; }
 
 # one Magic script a drawn block, run from the repository's root; it writes build/layout/BLOCK.gds
-build/layout/%.gds: layout/%.tcl build/layout/npn13g2_nx3.gds
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/kitcell.py build/layout/npn13g2_nx3.gds
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "no layout in $@"; exit 1; }

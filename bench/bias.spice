@@ -15,16 +15,25 @@ xtest test germ_test_load
 
 .control
 op
-let vbc = vector(2)
+let vbc = vector(3)
 let vbc[0] = v(xdut.xcore.xgm.b1) - v(xdut.xcore.emp)
 let vbc[1] = v(xdut.xcore.xgm.b2) - v(xdut.xcore.emn)
+let vbc[2] = v(xdut.xcore.xgm.brep) - v(xdut.xcore.crep)
 let vbc_max_v = vecmax(vbc)
 let iref_v = v(iref)
 let vce_gm_v = v(xdut.xcore.emp) - v(xdut.xcore.xgm.e1)
 let supply_ma = -1000*i(vcc)
+let vbc_pair_v = max(vbc[0], vbc[1])
+let vbc_replica_v = vbc[2]
+let balun_drop_mv = 1000*(v(vcc) - (v(xdut.xcore.lop) + v(xdut.xcore.lon))/2)
 print vbc_max_v
 print iref_v
 print vce_gm_v
 print supply_ma
+print vbc_pair_v
+print vbc_replica_v
+print balun_drop_mv
+let tail_v = v(xdut.xcore.xbal.tail)
+print tail_v
 .endc
 .end

@@ -54,10 +54,11 @@ rdrv src pin 200
 .ends germ_drive
 
 * digital pins: en, sel and the code as the stopped logic leaves them; the code may step to
-* code_late at tswitch with a 50 ps edge
-.subckt germ_pins en code3 code2 code1 code0 sel1 sel0 params: enable=1 code=15 sel=0 code_late=15 tswitch=1
+* code_late at tswitch with a 50 ps edge, and en may rise at ten from low
+.subckt germ_pins en code3 code2 code1 code0 sel1 sel0 params: enable=1 code=15 sel=0 code_late=15 tswitch=1 ten=0
 .param t1={tswitch+50p}
-ven en_s 0 {vdd*enable}
+.param en0={ten > 0 ? 0 : vdd*enable}
+ven en_s 0 pwl(0 {en0} {ten+1p} {en0} {ten+51p} {vdd*enable})
 vc3 c3_s 0 pwl(0 {vdd*floor(code/8)} {tswitch} {vdd*floor(code/8)} {t1} {vdd*floor(code_late/8)})
 vc2 c2_s 0 pwl(0 {vdd*(floor(code/4)-2*floor(code/8))} {tswitch} {vdd*(floor(code/4)-2*floor(code/8))} {t1} {vdd*(floor(code_late/4)-2*floor(code_late/8))})
 vc1 c1_s 0 pwl(0 {vdd*(floor(code/2)-2*floor(code/4))} {tswitch} {vdd*(floor(code/2)-2*floor(code/4))} {t1} {vdd*(floor(code_late/2)-2*floor(code_late/4))})

@@ -16,7 +16,7 @@ xtest test germ_test_load
 
 .save v(ifp) v(ifn) v(lo) v(xdut.xcore.emp) v(xdut.xcore.emn) v(xdut.xcore.lop) v(xdut.xcore.lon)
 + v(xdut.xcore.outp) v(xdut.xcore.outn)
-+ v(xdut.xcore.xgm.e1) v(xdut.xcore.xgm.e2) v(xdut.xcore.xgm.crep) v(xdut.xcore.xgm.erep)
++ v(xdut.xcore.xgm.e1) v(xdut.xcore.xgm.e2) v(xdut.xcore.crep) v(xdut.xcore.xgm.erep)
 + v(xdut.xcore.xbal.tail) v(xdut.xcore.xif.e1) v(xdut.xcore.xif.e2)
 + v(xdut.xcore.xif.rep) v(xdut.xcore.xif.erep) v(xdut.xcore.xdet.det_out) v(xdut.xcore.xdet.det_emitter)
 + v(xdut.xcore.xdet.replica) v(xdut.xcore.xdet.replica_emitter)
@@ -37,7 +37,7 @@ tran 0.5p 6n 0 0.5p
 let vce = vector(14) * 0
 let vce[0] = vecmax(v(xdut.xcore.emp) - v(xdut.xcore.xgm.e1))
 let vce[1] = vecmax(v(xdut.xcore.emn) - v(xdut.xcore.xgm.e2))
-let vce[2] = vecmax(v(xdut.xcore.xgm.crep) - v(xdut.xcore.xgm.erep))
+let vce[2] = vecmax(v(xdut.xcore.crep) - v(xdut.xcore.xgm.erep))
 let vce[3] = vecmax(v(xdut.xcore.lon) - v(xdut.xcore.xbal.tail))
 let vce[4] = vecmax(v(xdut.xcore.lop) - v(xdut.xcore.xbal.tail))
 let vce[5] = vecmax(v(xdut.xcore.outp) - v(xdut.xcore.emp))

@@ -11,44 +11,29 @@ L 4 -80 -20 80 -20 {}
 L 4 80 -20 80 180 {}
 L 4 80 180 -80 180 {}
 L 4 -80 180 -80 -20 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=vcc dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=gnd dir=inout}
 L 7 -100 0 -80 0 {}
-T {vcc} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=gnd dir=inout}
+T {gnd} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=rfp dir=in}
 L 7 -100 20 -80 20 {}
-T {gnd} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=rfp dir=in}
+T {rfp} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=rfn dir=in}
 L 7 -100 40 -80 40 {}
-T {rfp} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=rfn dir=in}
+T {rfn} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=emp dir=inout}
 L 7 -100 60 -80 60 {}
-T {rfn} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=emp dir=inout}
+T {emp} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=emn dir=inout}
 L 7 -100 80 -80 80 {}
-T {emp} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=emn dir=inout}
+T {emn} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vbase dir=in}
 L 7 -100 100 -80 100 {}
-T {emn} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=iref dir=in}
+T {vbase} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=crep dir=inout}
 L 7 -100 120 -80 120 {}
-T {iref} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=en dir=in}
+T {crep} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=enb dir=in}
 L 7 -100 140 -80 140 {}
-T {en} -75 134 0 0 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=vbias dir=out}
-L 7 80 0 100 0 {}
-T {vbias} 75 -6 0 1 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=vbase dir=in}
-L 7 -100 160 -80 160 {}
-T {vbase} -75 154 0 0 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=ibal dir=out}
-L 7 80 20 100 20 {}
-T {ibal} 75 14 0 1 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=ibif dir=out}
-L 7 80 40 100 40 {}
-T {ibif} 75 34 0 1 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=ibdet dir=out}
-L 7 80 60 100 60 {}
-T {ibdet} 75 54 0 1 0.15 0.15 {}
+T {enb} -75 134 0 0 0.15 0.15 {}
 T {@symname} -70 -40 0 0 0.2 0.2 {}
 T {@name} -70 185 0 0 0.2 0.2 {}

@@ -25,11 +25,11 @@ C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CF2 model=cap_cmim w=12u l=12u m=1 sp
 C {lab_pin.sym} 780 -30 0 0 {name=l7 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 780 30 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {0.2 pf lo filter} 825 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=RC1 w=0.5u l=7.044u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=RC1 w=0.5u l=7.045u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 sig_type=std_logic lab=ifcm}
 T {20k centre tap} 1085 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=RC2 w=0.5u l=7.044u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=RC2 w=0.5u l=7.045u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l11 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 30 0 0 {name=l12 sig_type=std_logic lab=ifcm}
 T {20k centre tap} 1345 40 0 0 0.18 0.18 {}

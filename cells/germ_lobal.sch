@@ -26,13 +26,13 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {enable inverter} 305 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MBD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MBD l=0.26u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=gnd}
-T {50 ua reference} 565 40 0 0 0.18 0.18 {}
+T {250 ua, two tail fingers} 565 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MBOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=ib}
@@ -40,13 +40,13 @@ C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
 T {cuts the tail when off} 825 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTAIL l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=24.3p ad=22.8p ps=139.7u pd=129.1u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTAIL l=0.26u w=260u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=50.9p ad=49.4p ps=290.36u pd=279.76u}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {120x, 6 ma tail} 1085 40 0 0 0.18 0.18 {}
+T {52 fingers of 5u, 26 to 1, long for matching} 1085 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RTOP w=0.5u l=2.647u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 sig_type=std_logic lab=vbbt}
@@ -58,10 +58,10 @@ C {lab_pin.sym} -20 220 0 0 {name=l24 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 190 0 1 {name=l25 sig_type=std_logic lab=vbbt}
 C {lab_pin.sym} 20 220 0 1 {name=l26 sig_type=std_logic lab=vcc}
 T {opens the divider when off} 45 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 260 220 0 0 {name=RBOT w=0.5u l=13.351u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 220 0 0 {name=RBOT w=0.5u l=19.189u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 190 0 0 {name=l27 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 260 250 0 0 {name=l28 sig_type=std_logic lab=vbbb}
-T {7k, base near 1.28 v} 305 260 0 0 0.18 0.18 {}
+T {10k, bases near 1.32 v, tail headroom at slow_cold} 305 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=MBOT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 540 190 0 1 {name=l29 sig_type=std_logic lab=vbbb}
@@ -104,13 +104,13 @@ C {sg13g2_pr/rsil.sym} 780 440 0 0 {name=RL2 w=2u l=7.322u model=rsil body=gnd s
 C {lab_pin.sym} 780 410 0 0 {name=l51 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 780 470 0 0 {name=l52 sig_type=std_logic lab=lon}
 T {30 ohm} 825 480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 440 0 0 {name=MC1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1060 410 0 1 {name=l53 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 1020 440 0 0 {name=l54 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1060 470 0 1 {name=l55 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1060 440 0 1 {name=l56 sig_type=std_logic lab=gnd}
-T {base clamp on the lo pin} 1085 480 0 0 0.18 0.18 {}
+T {thick oxide, lo swings below ground when off} 1085 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1320 410 0 1 {name=l57 sig_type=std_logic lab=vbb}

@@ -286,9 +286,9 @@ C {lab_pin.sym} 200 -400 0 0 {name=l89 sig_type=std_logic lab=en}
 N 260 -400 280 -400 {lab=vcc}
 C {lab_pin.sym} 280 -400 0 1 {name=l90 sig_type=std_logic lab=vcc}
 T {pulls pmos bias up} 300 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -400 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -400 0 0 {name=M18 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 N 500 -450 500 -430 {lab=det_base}
 C {lab_pin.sym} 500 -450 0 1 {name=l91 sig_type=std_logic lab=det_base}
 N 500 -370 500 -350 {lab=det_emitter}

@@ -1,4 +1,4 @@
-* GERM mixer core: the seven leaf cells with estimated wire loads between them
+* GERM mixer core: the leaf cells with estimated wire loads between them
 
 .subckt germ_core vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] sel[1] sel[0]
 xcore vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] sel[1] sel[0] vbias vbias germ_core_loop
@@ -6,7 +6,8 @@ xcore vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] se
 
 * the replica bias loop closes between vbias and vbase, which the stability bench opens
 .subckt germ_core_loop vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] sel[1] sel[0] vbias vbase
-xgm vcc gnd rfp rfn emp emn iref en vbias vbase ibal ibif ibdet germ_gm
+xbias vcc gnd iref en enb vbias crep ibal ibif ibdet germ_bias
+xgm gnd rfp rfn emp emn vbase crep enb germ_gm
 xbal vcc gnd lo lop lon ibal en germ_lobal
 xquad vcc gnd emp emn lop lon outp outn en germ_quad
 xload vcc gnd outp outn ifcm germ_load
