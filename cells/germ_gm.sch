@@ -13,7 +13,7 @@ C {ipin.sym} -300 -550 0 0 {name=p6 lab=vbase}
 C {iopin.sym} -300 -520 0 0 {name=p7 lab=crep}
 C {ipin.sym} -300 -490 0 0 {name=p8 lab=enb}
 T {junction areas and perimeters from w and ng with 0.34 um end and 0.38 um shared diffusion} -300 -820 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=RBR w=0.5u l=11.404u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=RBR w=0.5u l=11.405u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 410 0 0 {name=l63 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 1040 470 0 0 {name=l64 sig_type=std_logic lab=brep}
 T {6k, 3x rb for equal base-current drop} 1085 480 0 0 0.18 0.18 {}
@@ -43,12 +43,12 @@ C {lab_pin.sym} 1300 630 0 0 {name=l83 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 1300 690 0 0 {name=l84 sig_type=std_logic lab=b2}
 T {2k bias feed} 1345 700 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 880 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 850 0 0 {name=l85 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 0 910 0 0 {name=l86 sig_type=std_logic lab=b1}
-T {0.5 pf, 3 ohm at 94 ghz} 45 920 0 0 0.18 0.18 {}
+C {lab_pin.sym} 0 850 0 0 {name=l85 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 0 910 0 0 {name=l86 sig_type=std_logic lab=rfp}
+T {0.5 pf, 3 ohm at 94 ghz, top plate on the base} 45 920 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 260 880 0 0 {name=C2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {lab_pin.sym} 260 850 0 0 {name=l87 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 260 910 0 0 {name=l88 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 260 850 0 0 {name=l87 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 260 910 0 0 {name=l88 sig_type=std_logic lab=rfn}
 T {0.5 pf input coupling} 305 920 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 520 880 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 540 850 0 1 {name=l89 sig_type=std_logic lab=emp}
