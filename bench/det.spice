@@ -16,17 +16,8 @@ xtest test germ_test_load
 .save v(test) v(lo)
 .control
 tran 0.5p 12n 0 0.5p
-linearize
-* levels: the mean over the last ns of each 6 ns step (samples at 0.5 ps)
-let high = mean(v(test)[10000,12000])
-let low = mean(v(test)[22000,24000])
-let step_mv = 1000 * abs(high - low)
-* settling: the last time after the step that test is more than 1 mV from its final level
-let late = v(test)[12000,24000]
-let t_late = time[12000,24000]
-let away = abs(late - low) gt 1e-3
-let settle_ns = 1e9 * (vecmax(away * t_late) - 6e-9)
-print step_mv
-print settle_ns
+set wr_singlescale
+set wr_vecnames
+wrdata det_test.txt v(test)
 .endc
 .end

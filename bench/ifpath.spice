@@ -34,10 +34,11 @@ while code < 16
   destroy
   let code = code + 1
 end
-let range_db = gain[15] - gain[0]
-let steps = gain[1,15] - gain[0,14]
-let step_min_db = vecmin(steps)
-print range_db
-print step_min_db
+setplot new
+let code = vector(16)
+let gain_db = gain
+setscale code
+set wr_vecnames
+wrdata ifpath_gain.txt gain_db
 .endc
 .end

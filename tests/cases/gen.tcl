@@ -129,3 +129,53 @@ set lines [list [format "back_end_v2_per_hz %.6e" [expr {10.0 * 100.0 * 10.0 * $
     [format "front_end_v2_per_hz %.6e" [expr {4.0 * $kt * 50.0 * 2.0}]]]
 write noise_terms.txt "noise factor 2 in front, back-end term 10 at 17 C and 10 dB of gain" $lines
 write noise_terms_garbled.txt "line 3 has no value" {"back_end_v2_per_hz 1.2E-16" "front_end_v2_per_hz"}
+
+# device voltages as the benches write them (wr_singlescale, wr_vecnames), 0 to 2 ns at 10 ps:
+# vce 1.1 V on first, 1.3 V on second from 1 ns and 1.5 V before 0.3 ns; vbe means 0.03 and -0.05 V;
+# the clamp m1 sees 1.4 V from gate to source
+proc deviceRows {} {
+    set rows [list [format "%-16s" time][join [lmap name {c1 b1 e1 c2 b2 e2 g1} {format "%-16s" v($name)}] ""]]
+    for {set index 0} {$index <= 200} {incr index} {
+        set time [expr {1e-11 * $index}]
+        set wave [expr {sin(2.0 * $::pi * 1e9 * $time)}]
+        set c2 [expr {$time < 0.3e-9 ? 1.6 : ($time < 1e-9 ? 0.5 : 1.4)}]
+        set values [list [expr {1.2 + 0.1 * $wave}] [expr {0.23 + 0.2 * $wave}] 0.2 $c2 0.05 0.1 1.6]
+        lappend rows [format "% .10e " $time][join [lmap value $values {format "% .10e " $value}] ""]
+    }
+    return $rows
+}
+set rows [deviceRows]
+write devices_table.txt "two HBTs and a clamp with known vce, vbe and gate voltages" $rows
+write devices_garbled.txt "a short row on line 7" [lreplace $rows 5 5 " 4.0e-11 1.2 0.2"]
+write devices_headless.txt "no header line" [lrange $rows 1 end]
+
+# gain against code as the ifpath bench writes it: 0.8 dB a step but 0.3 dB from code 7 to 8
+proc codeRows {order {skip {}} {override {}}} {
+    set rows [list [format "%-16s%-16s" code gain_db]]
+    foreach code $order {
+        if {$code in $skip} {
+            continue
+        }
+        set gain [expr {-12.0 + 0.8 * $code - ($code >= 8 ? 0.5 : 0.0)}]
+        if {[dict exists $override $code]} {
+            set gain [dict get $override $code]
+        }
+        lappend rows [format "% .10e % .10e " $code $gain]
+    }
+    return $rows
+}
+set upward {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+write codes_rising.txt "gain -12 dB at code 0, +0.8 dB a code, 0.3 dB from 7 to 8, 11.5 dB of range" [codeRows $upward]
+write codes_reversed.txt "the same gains listed from code 15 down" [codeRows [lreverse $upward]]
+write codes_dip.txt "code 9 at -6.5 dB, 0.4 dB under code 8" [codeRows $upward {} {9 -6.5}]
+write codes_missing.txt "code 12 left out" [codeRows $upward 12]
+
+# test pin stepping down from 0.6 V to 0.52 V at 6 ns with a 0.5 ns time constant, 0 to 12 ns at
+# 10 ps: an 80 mV step that settles to 1 mV in 0.5 ln 80 = 2.19 ns
+set rows [list [format "%-16s%-16s" time v(test)]]
+for {set index 0} {$index <= 1200} {incr index} {
+    set time [expr {1e-11 * $index}]
+    set value [expr {$time < 6e-9 ? 0.6 : 0.52 + 0.08 * exp(-($time - 6e-9) / 0.5e-9)}]
+    lappend rows [format "% .10e % .10e " $time $value]
+}
+write levels_step.txt "0.6 V falling to 0.52 V at 6 ns, time constant 0.5 ns" $rows

@@ -1,0 +1,67 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file normalize [file join $here .. meas codes.tcl]]
+source [file normalize [file join $here .. meas levels.tcl]]
+
+proc case {name} {
+    file join $::here cases $name
+}
+
+proc near {value expected {tolerance 1e-6}} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test codes-1.1 {range from code 0 to code 15 is 11.5 dB} -body {
+    near [codes::range [codes::gains [case codes_rising.txt]]] 11.5
+} -result 1
+
+test codes-1.2 {smallest step is the 0.3 dB from code 7 to 8} -body {
+    near [codes::steps [codes::gains [case codes_rising.txt]]] 0.3
+} -result 1
+
+test codes-1.3 {codes listed from 15 down give the same range and step} -body {
+    set gains [codes::gains [case codes_reversed.txt]]
+    list [near [codes::range $gains] 11.5] [near [codes::steps $gains] 0.3]
+} -result {1 1}
+
+test codes-1.4 {a gain that falls from code 8 to 9 reads as a negative step} -body {
+    near [codes::steps [codes::gains [case codes_dip.txt]]] -0.4
+} -result 1
+
+test codes-1.5 {a missing code fails} -body {
+    codes::gains [case codes_missing.txt]
+} -returnCodes error -match glob -result {*code 12 is missing}
+
+test codes-1.6 {a missing file fails} -body {
+    codes::gains [case no_such_codes.txt]
+} -returnCodes error -match glob -result {*no such file}
+
+test levels-1.1 {the test pin steps by 80 mV} -body {
+    set table [devices::readtable [case levels_step.txt]]
+    near [levels::step $table test {5e-9 6e-9} {11e-9 12e-9}] 0.08 1e-5
+} -result 1
+
+test levels-1.2 {it settles to 1 mV 2.19 ns after the edge, within one 10 ps sample} -body {
+    set table [devices::readtable [case levels_step.txt]]
+    near [levels::settle $table test 6e-9 {11e-9 12e-9} 1e-3] 2.191e-9 1.1e-11
+} -result 1
+
+test levels-1.3 {a tighter tolerance takes longer: 3.33 ns for 0.1 mV} -body {
+    set table [devices::readtable [case levels_step.txt]]
+    near [levels::settle $table test 6e-9 {11e-9 12e-9} 1e-4] 3.334e-9 1.1e-11
+} -result 1
+
+test levels-1.4 {a node that the file lacks fails} -body {
+    levels::step [devices::readtable [case levels_step.txt]] nosuch {5e-9 6e-9} {11e-9 12e-9}
+} -returnCodes error -result {no column v(nosuch)}
+
+test levels-1.5 {the post command prints both figures and fails on a garbled file} -body {
+    set script [file normalize [file join $::here .. meas levels.tcl]]
+    set out [exec [info nameofexecutable] $script [case levels_step.txt] test 5e-9 6e-9 11e-9 12e-9 6e-9 1e-3]
+    set code [catch {exec [info nameofexecutable] $script [case devices_garbled.txt] c1 0 1e-11 2e-11 3e-11 1e-11 1e-3}]
+    list [regexp {step_mv = (79\.99\d|80\.00\d)} $out] [regexp {settle_ns = 2\.19\d} $out] $code
+} -result {1 1 1}
+
+cleanupTests

@@ -1,0 +1,118 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+proc lines {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    # join continuation lines
+    split [string map {"\n+" " "} $text] \n
+}
+
+# subcircuits of one file: name -> {ports instances}, instances as {name nodes cell}
+proc subcircuits {path} {
+    set result [dict create]
+    set current ""
+    foreach line [lines $path] {
+        set line [string tolower [string trim $line]]
+        if {[regexp {^\*?\*?\.subckt\s+(\S+)\s*(.*)$} $line -> name ports]} {
+            set ports [regexp -all -inline {\S+} [regsub {params:.*$} $ports ""]]
+            set current $name
+            dict set result $name [list $ports {}]
+            continue
+        }
+        if {[regexp {^\*?\*?\.ends} $line]} {
+            set current ""
+            continue
+        }
+        if {$current eq "" || ![string match x* $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set nodes {}
+        set cell ""
+        foreach field [lrange $fields 1 end] {
+            if {[string match *=* $field]} {
+                break
+            }
+            lappend nodes $field
+        }
+        set cell [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        set entry [dict get $result $current]
+        lset entry 1 end+1 [list [lindex $fields 0] $nodes $cell]
+        dict set result $current $entry
+    }
+    return $result
+}
+
+# every npn13G2 below an instance, as {instance collector base emitter}
+proc hbts {library prefix cell mapping} {
+    set found {}
+    lassign [dict get $library $cell] ports instances
+    if {[llength $ports] != [llength $mapping]} {
+        error "$prefix: $cell has [llength $ports] ports, its instance [llength $mapping] nodes"
+    }
+    set names [dict create]
+    foreach port $ports net $mapping {
+        dict set names $port $net
+    }
+    foreach instance $instances {
+        lassign $instance name nodes child
+        set resolved [lmap node $nodes {
+            expr {[dict exists $names $node] ? [dict get $names $node] : "$prefix$node"}
+        }]
+        if {$child eq "npn13g2"} {
+            lappend found [list $prefix$name {*}[lrange $resolved 0 2]]
+        } elseif {[dict exists $library $child]} {
+            lappend found {*}[hbts $library $prefix$name. $child $resolved]
+        }
+    }
+    return $found
+}
+
+proc library {} {
+    set library [subcircuits [file join $::root spice germ_core.spice]]
+    set cells [glob -nocomplain -directory [file join $::root build netlist] *.spice]
+    if {[llength $cells] == 0} {
+        error "no built netlists in build/netlist"
+    }
+    foreach path $cells {
+        set library [dict merge $library [subcircuits $path]]
+    }
+    return $library
+}
+
+proc listed {path} {
+    set devices {}
+    foreach line [lines $path] {
+        set line [string tolower [string trim $line]]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend devices [regexp -all -inline {\S+} $line]
+        }
+    }
+    lsort $devices
+}
+
+# the benches' top-level nets for the core's ports, from the large-signal deck
+proc topNets {} {
+    foreach line [lines [file join $::root bench large.spice]] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $fields 0] eq "xdut"} {
+            return [lmap net [lrange $fields 1 end-1] {expr {$net eq "0" ? "0" : $net}}]
+        }
+    }
+    error "bench/large.spice has no xdut line"
+}
+
+test hbt-list-1.1 {every npn13G2 of every built cell stands in bench/hbt.txt with its nodes} -body {
+    set found [lsort [hbts [library] xdut. germ_core [topNets]]]
+    set listed [listed [file join $::root bench hbt.txt]]
+    list [llength $found] [lmap device $found {expr {$device in $listed ? [continue] : $device}}] \
+        [lmap device $listed {expr {$device in $found ? [continue] : $device}}]
+} -result {15 {} {}}
+
+cleanupTests
