@@ -1,4 +1,4 @@
-* GERM enable edge: EN rises with the LO and RF applied
+* GERM enable edge: EN rises at 1 ns with the LO at 0 dBm and the RF at -14 dBm applied
 .include spice/germ_core.spice
 .include bench/fixture.spice
 .options method=gear reltol=1e-4
@@ -13,17 +13,17 @@ xdut vcc 0 rfp rfn lo ifp ifn test iref en code3 code2 code1 code0 sel1 sel0 ger
 xifload ifp ifn germ_if_load
 xtest test germ_test_load
 
-.save v(ifp) v(ifn) v(en) v(lo) v(xdut.xcore.emp) v(xdut.xcore.emn) v(xdut.xcore.lop) v(xdut.xcore.lon)
-+ v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.crep) v(xdut.xcore.vbias)
-+ v(xdut.xcore.xgm.e1) v(xdut.xcore.xgm.e2) v(xdut.xcore.xgm.erep)
-+ v(xdut.xcore.xbal.tail) v(xdut.xcore.xif.e1) v(xdut.xcore.xif.e2)
-+ v(xdut.xcore.xif.rep) v(xdut.xcore.xif.erep) v(xdut.xcore.xdet.det_out) v(xdut.xcore.xdet.det_emitter)
-+ v(xdut.xcore.xdet.replica) v(xdut.xcore.xdet.replica_emitter) v(xdut.xcore.xbias.gs) v(xdut.xcore.xbias.qb)
-+ v(xdut.xcore.xif.bp) v(xdut.xcore.xif.bn)
+.include bench/probes.spice
+.save v(ifp) v(ifn)
 
 .control
-tran 0.5p 15n 0 0.5p
-linearize
-wrdata enable_all.txt v(en) v(ifp) v(ifn) v(xdut.xcore.emp) v(xdut.xcore.emn) v(xdut.xcore.lop) v(xdut.xcore.lon) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xgm.e1) v(xdut.xcore.xif.e1) v(xdut.xcore.xif.e2) v(xdut.xcore.xbal.tail) v(xdut.xcore.vbias) v(xdut.xcore.crep) v(xdut.xcore.xgm.erep) v(xdut.xcore.xif.bp)
+tran 0.5p 12n 0 0.5p
+set wr_singlescale
+set wr_vecnames
+wrdata enable_devices.txt $probes
+unset wr_singlescale
+unset wr_vecnames
+linearize v(ifp) v(ifn)
+wrdata enable_if.txt v(ifp,ifn)
 .endc
 .end

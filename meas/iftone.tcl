@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide iftone 1.0
 
 namespace eval iftone {
-    namespace export readwave amplitude dbm tone peak gain compression iip3 figure worst main
+    namespace export readwave amplitude dbm tone peak gain compression iip3 settle figure worst main
 }
 
 proc iftone::IsNumber {text} {
@@ -171,6 +171,36 @@ proc iftone::iip3 {path frequency1 frequency2 input {window 1e-9} {load 100.0}} 
     expr {$input + ($fundamental - $third) / 2.0}
 }
 
+# time from an edge until the tone stays within a tolerance of its final amplitude: the end of the
+# last window that is off by more than the tolerance, windows starting at the edge every 0.1 ns
+# (at least one window after the edge, so never less than the window)
+
+proc iftone::settle {path frequency edge tolerance {window 1e-9} {load 100.0}} {
+    set wave [readwave $path]
+    lassign $wave times values
+    if {[catch {amplitude $wave $frequency $window} final]} {
+        error "$path: $final"
+    }
+    if {!($final > 0)} {
+        error "$path: no tone at the end of the run"
+    }
+    if {$edge < [lindex $times 0] || $edge + $window > [lindex $times end]} {
+        error [format "%s: edge at %g s leaves no whole window in the data" $path $edge]
+    }
+    set settled [expr {$edge + $window}]
+    set steps [expr {int(floor(([lindex $times end] - $window - $edge) / 1e-10 + 1e-6))}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set stop [expr {$edge + $window + 1e-10 * $step}]
+        set last [lsearch -sorted -real -bisect $times [expr {$stop + 1e-15}]]
+        set part [list [lrange $times 0 $last] [lrange $values 0 $last]]
+        set level [amplitude $part $frequency $window]
+        if {!($level > 0) || abs(20.0 * log10($level / $final)) > $tolerance} {
+            set settled $stop
+        }
+    }
+    expr {1e9 * ($settled - $edge)}
+}
+
 # one NAME=EXPR right-hand side
 
 proc iftone::figure {expression {window 1e-9} {load 100.0} {folder ""}} {
@@ -182,9 +212,10 @@ proc iftone::figure {expression {window 1e-9} {load 100.0} {folder ""}} {
         gain        {FILE FREQ PIN_DBM}
         compression {FILE1 PIN1 FILE2 PIN2 FREQ}
         iip3        {FILE F1 F2 PIN_DBM}
+        settle      {FILE FREQ EDGE DB}
     }
     if {![dict exists $forms $kind]} {
-        error "unknown figure \"$kind\", expected tone, peak, gain, compression or iip3"
+        error "unknown figure \"$kind\", expected tone, peak, gain, compression, iip3 or settle"
     }
     set form [dict get $forms $kind]
     if {[llength $fields] != [llength $form] + 1} {

@@ -210,4 +210,28 @@ test post-7.6 {argument that is not NAME=EXPR fails} -body {
     post -dir [file join $here cases] tone:tone_1g.txt:1e9
 } -result {1 {} {iftone: "tone:tone_1g.txt:1e9" is not NAME=EXPR}}
 
+test settle-1.1 {a tone that doubles at 4 ns settles to 0.5 dB 3.9 ns after an edge at 1 ns} -body {
+    expr {abs([iftone::settle [case tone_step.txt] 1e9 1e-9 0.5] - 3.9) < 1e-6}
+} -result 1
+
+test settle-1.2 {with the edge at 3 ns it settles 1.9 ns after it} -body {
+    expr {abs([iftone::settle [case tone_step.txt] 1e9 3e-9 0.5] - 1.9) < 1e-6}
+} -result 1
+
+test settle-1.6 {to 1 dB it settles one window step earlier, 3.8 ns after the edge} -body {
+    expr {abs([iftone::settle [case tone_step.txt] 1e9 1e-9 1] - 3.8) < 1e-6}
+} -result 1
+
+test settle-1.3 {a tolerance of 7 dB takes in every window: one window after the edge} -body {
+    expr {abs([iftone::settle [case tone_step.txt] 1e9 1e-9 7] - 1.0) < 1e-6}
+} -result 1
+
+test settle-1.4 {an edge with no whole window after it fails} -body {
+    iftone::settle [case tone_step.txt] 1e9 7.5e-9 0.5
+} -returnCodes error -match glob -result {*leaves no whole window*}
+
+test settle-1.5 {a missing file fails} -body {
+    iftone::settle [case no_such_tone.txt] 1e9 1e-9 0.5
+} -returnCodes error -match glob -result {*no such file}
+
 cleanupTests

@@ -179,3 +179,13 @@ for {set index 0} {$index <= 1200} {incr index} {
     lappend rows [format "% .10e % .10e " $time $value]
 }
 write levels_step.txt "0.6 V falling to 0.52 V at 6 ns, time constant 0.5 ns" $rows
+
+# if tone stepping from 0.1 V to 0.2 V peak at 4 ns, 0 to 8 ns at 1 ps: 1 ns windows ending at
+# 4.8 and 4.9 ns read 1.59 and 0.87 dB short, and those ending at 5 ns or later read 0.2 V
+set lines {}
+for {set index 0} {$index <= 8000} {incr index} {
+    set time [expr {1e-12 * $index}]
+    set amplitude [expr {$time < 4e-9 ? 0.1 : 0.2}]
+    lappend lines [sample $time [expr {$amplitude * cos(2.0 * $pi * 1e9 * $time + 0.4)}]]
+}
+write tone_step.txt "1 GHz at 0.1 V peak to 4 ns, then 0.2 V, 0 to 8 ns at 1 ps" $lines
