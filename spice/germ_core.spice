@@ -15,16 +15,20 @@ xdac vcc gnd outp outn code[3] code[2] code[1] code[0] germ_dac
 xif vcc gnd outp outn ifp ifn ibif en germ_ifamp
 xdet vcc gnd lo vbias ifcm sel[1] sel[0] ibdet en test germ_lodet
 
-* wire loads
+* wire loads between the blocks, from the drawn blocks' pin positions: the transconductor's emp and emn
+* leave its top edge 19 um apart and enter the quad's bottom edge 3.5 um apart, about 12 um of metal3
+* each; lop and lon run about 20 um from the balun to the quad's left edge; outp and outn run 20 um
+* up to the loads and on to the shunt array and the IF amplifier; the RF inputs come about 30 um from
+* their pads on top metal; the rest are the first cut's estimates
 xwrfp rfp gnd cparasitic C=4f
 xwrfn rfn gnd cparasitic C=4f
 xwlo lo gnd cparasitic C=4f
-xwemp emp gnd cparasitic C=5f
-xwemn emn gnd cparasitic C=5f
-xwlop lop gnd cparasitic C=6f
-xwlon lon gnd cparasitic C=6f
-xwoutp outp gnd cparasitic C=15f
-xwoutn outn gnd cparasitic C=15f
+xwemp emp gnd cparasitic C=2f
+xwemn emn gnd cparasitic C=2f
+xwlop lop gnd cparasitic C=3f
+xwlon lon gnd cparasitic C=3f
+xwoutp outp gnd cparasitic C=8f
+xwoutn outn gnd cparasitic C=8f
 xwifp ifp gnd cparasitic C=10f
 xwifn ifn gnd cparasitic C=10f
 xwbias vbias gnd cparasitic C=10f
