@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := $(basename $(notdir $(wildcard layout/germ_*.tcl)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all netlists layouts cases test conv signoff pending check results clean
+.PHONY: all netlists layouts pictures cases test conv signoff pending check results clean
 
 all: netlists layouts
 
@@ -35,6 +35,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/kitcell.py build/layout/
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "no layout in $@"; exit 1; }
+
+# pictures of the drawn blocks for the datasheet, committed
+pictures: $(LAYOUTS)
+	@mkdir -p doc/img
+	for block in $(BLOCKS); do klayout -b -r doc/layout_png.py -rd gds=build/layout/$$block.gds -rd out=doc/img/$$block.png || exit 1; done
 
 cases:
 	tclsh tests/cases/gen.tcl
