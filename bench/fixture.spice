@@ -1,9 +1,10 @@
 * GERM test fixture: the networks and tester loads outside the drawn core
 * Inductors have Q = 15 and capacitors Q = 30 at the carrier, as series resistors.
 
-* rf: 50 ohm single-ended in, lattice balun to rfp/rfn, shunt inductor across the core inputs, pads
+* rf: 50 ohm single-ended in, lattice balun to rfp/rfn, shunt inductor across the core inputs, pads;
+* values tuned for the drawn core, whose base wiring adds about 8 fF a side
 .subckt germ_rf_net rf rfp rfn
-.param w0=5.906e11 ql=15 qc=30 lb=300p cb=10f lsh=120p
+.param w0=5.906e11 ql=15 qc=30 lb=200p cb=15f lsh=85p
 l1 rf n1 {lb}
 r1 n1 rfp {w0*lb/ql}
 c1 rf n2 {cb}

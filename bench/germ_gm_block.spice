@@ -7,7 +7,7 @@ vcc vcc 0 {vdd}
 ibias vcc crep 0.83m
 rfeed crep vbase 1k
 
-* clamps released
+* clamps released, feet to ground
 venb enbs 0 0
 renb enbs enb 200
 
@@ -25,7 +25,7 @@ rrfn rfns rfn 50
 cpadp rfp 0 30f
 cpadn rfn 0 30f
 
-xdut 0 rfp rfn emp emn vbase crep enb germ_gm
+xdut 0 rfp rfn emp emn vbase crep enb 0 0 germ_gm
 
 .control
 save v(rfp) v(rfn) i(vcolp) i(vcoln)

@@ -128,9 +128,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MXOFF l=0.13u w=1u ng=1 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 540 630 0 1 {name=l73 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 500 660 0 0 {name=l74 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 540 690 0 1 {name=l75 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 690 0 1 {name=l75 sig_type=std_logic lab=park}
 C {lab_pin.sym} 540 660 0 1 {name=l76 sig_type=std_logic lab=gnd}
-T {grounds the bias line when off} 565 700 0 0 0.18 0.18 {}
+T {parks the bias line when off} 565 700 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNS l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 20 1290 0 1 {name=l200 sig_type=std_logic lab=gs}
@@ -162,3 +162,138 @@ C {lab_pin.sym} 1020 1320 0 0 {name=l215 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1060 1290 0 1 {name=l216 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 1060 1320 0 1 {name=l217 sig_type=std_logic lab=vcc}
 T {clamps qd when off} 1085 1360 0 0 0.18 0.18 {}
+C {opin.sym} -300 -400 0 0 {name=p111 lab=park}
+C {opin.sym} -300 -370 0 0 {name=p112 lab=enf}
+C {opin.sym} -300 -340 0 0 {name=p113 lab=enfb}
+C {iopin.sym} -300 -310 0 0 {name=p114 lab=gfoot}
+C {iopin.sym} -300 -280 0 0 {name=p115 lab=rfoot}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=MPK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 1570 0 1 {name=l218 sig_type=std_logic lab=pt}
+C {lab_pin.sym} -20 1540 0 0 {name=l219 sig_type=std_logic lab=enf2}
+C {lab_pin.sym} 20 1510 0 1 {name=l220 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 1540 0 1 {name=l221 sig_type=std_logic lab=vcc}
+T {park divider on until the last foot} 45 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 260 1540 0 0 {name=RPA w=0.5u l=9.2u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 1510 0 0 {name=l222 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 260 1570 0 0 {name=l223 sig_type=std_logic lab=park}
+T {25k} 305 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 520 1540 0 0 {name=RPB w=0.5u l=4.8u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1510 0 0 {name=l224 sig_type=std_logic lab=park}
+C {lab_pin.sym} 520 1570 0 0 {name=l225 sig_type=std_logic lab=gnd}
+T {13k, park near 0.55 v} 565 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 780 1540 0 0 {name=RD w=0.5u l=34.75u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 1510 0 0 {name=l226 sig_type=std_logic lab=en}
+C {lab_pin.sym} 780 1570 0 0 {name=l227 sig_type=std_logic lab=ed}
+T {18k, foot delay} 825 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1540 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1510 0 0 {name=l228 sig_type=std_logic lab=ed}
+C {lab_pin.sym} 1040 1570 0 0 {name=l229 sig_type=std_logic lab=gnd}
+T {0.6 pf, about 7 ns to the threshold} 1085 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1540 0 0 {name=MDR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1320 1510 0 1 {name=l230 sig_type=std_logic lab=ed}
+C {lab_pin.sym} 1280 1540 0 0 {name=l231 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1320 1570 0 1 {name=l232 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1320 1540 0 1 {name=l233 sig_type=std_logic lab=gnd}
+T {drops the feet at once when off} 1345 1580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=MD1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 1790 0 1 {name=l234 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} -20 1760 0 0 {name=l235 sig_type=std_logic lab=ed}
+C {lab_pin.sym} 20 1730 0 1 {name=l236 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 1760 0 1 {name=l237 sig_type=std_logic lab=vcc}
+T {delay inverter} 45 1800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1760 0 0 {name=MD1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 280 1730 0 1 {name=l238 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 240 1760 0 0 {name=l239 sig_type=std_logic lab=ed}
+C {lab_pin.sym} 280 1790 0 1 {name=l240 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 1760 0 1 {name=l241 sig_type=std_logic lab=gnd}
+T {delay inverter} 305 1800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=MD2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 540 1790 0 1 {name=l242 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 500 1760 0 0 {name=l243 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 540 1730 0 1 {name=l244 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 540 1760 0 1 {name=l245 sig_type=std_logic lab=vcc}
+T {weak, the if and detector feet ramp in 0.5 ns} 565 1800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1760 0 0 {name=MD2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 800 1730 0 1 {name=l246 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 760 1760 0 0 {name=l247 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 800 1790 0 1 {name=l248 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 800 1760 0 1 {name=l249 sig_type=std_logic lab=gnd}
+T {foot driver} 825 1800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MFG l=0.13u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=115.5p ad=114p ps=656.2u pd=645.6u}
+C {lab_pin.sym} 20 1950 0 1 {name=l250 sig_type=std_logic lab=gfoot}
+C {lab_pin.sym} -20 1980 0 0 {name=l251 sig_type=std_logic lab=enf2}
+C {lab_pin.sym} 20 2010 0 1 {name=l252 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 1980 0 1 {name=l253 sig_type=std_logic lab=gnd}
+T {pair foot, 2 ohm, on last} 45 2020 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1980 0 0 {name=MFR l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.5p ad=19p ps=118.2u pd=107.6u}
+C {lab_pin.sym} 280 1950 0 1 {name=l254 sig_type=std_logic lab=rfoot}
+C {lab_pin.sym} 240 1980 0 0 {name=l255 sig_type=std_logic lab=en}
+C {lab_pin.sym} 280 2010 0 1 {name=l256 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 1980 0 1 {name=l257 sig_type=std_logic lab=gnd}
+T {replica foot, 1/6 for the same drop} 305 2020 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=MPG1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 540 1950 0 1 {name=l258 sig_type=std_logic lab=gfoot}
+C {lab_pin.sym} 500 1980 0 0 {name=l259 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} 540 2010 0 1 {name=l260 sig_type=std_logic lab=park}
+C {lab_pin.sym} 540 1980 0 1 {name=l261 sig_type=std_logic lab=gnd}
+T {parks the pair emitters} 565 2020 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1980 0 0 {name=MPR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 800 1950 0 1 {name=l262 sig_type=std_logic lab=rfoot}
+C {lab_pin.sym} 760 1980 0 0 {name=l263 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 800 2010 0 1 {name=l264 sig_type=std_logic lab=park}
+C {lab_pin.sym} 800 1980 0 1 {name=l265 sig_type=std_logic lab=gnd}
+T {parks the replica emitter} 825 2020 0 0 0.18 0.18 {}
+C {opin.sym} -300 -250 0 0 {name=p116 lab=enf2}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RD2 w=0.5u l=23.08u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2170 0 0 {name=l266 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 0 2230 0 0 {name=l267 sig_type=std_logic lab=ed2}
+T {12k, second stage} 45 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 260 2200 0 0 {name=CD2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 2170 0 0 {name=l268 sig_type=std_logic lab=ed2}
+C {lab_pin.sym} 260 2230 0 0 {name=l269 sig_type=std_logic lab=gnd}
+T {0.15 pf, about 1.5 ns more} 305 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MDR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 540 2170 0 1 {name=l270 sig_type=std_logic lab=ed2}
+C {lab_pin.sym} 500 2200 0 0 {name=l271 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 540 2230 0 1 {name=l272 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 540 2200 0 1 {name=l273 sig_type=std_logic lab=gnd}
+T {resets at once when off} 565 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2200 0 0 {name=MD3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 800 2230 0 1 {name=l274 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} 760 2200 0 0 {name=l275 sig_type=std_logic lab=ed2}
+C {lab_pin.sym} 800 2170 0 1 {name=l276 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 800 2200 0 1 {name=l277 sig_type=std_logic lab=vcc}
+T {second stage inverter} 825 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MD3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1060 2170 0 1 {name=l278 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} 1020 2200 0 0 {name=l279 sig_type=std_logic lab=ed2}
+C {lab_pin.sym} 1060 2230 0 1 {name=l280 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1060 2200 0 1 {name=l281 sig_type=std_logic lab=gnd}
+T {second stage inverter} 1085 2240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=MD4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 2450 0 1 {name=l282 sig_type=std_logic lab=enf2}
+C {lab_pin.sym} -20 2420 0 0 {name=l283 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} 20 2390 0 1 {name=l284 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 2420 0 1 {name=l285 sig_type=std_logic lab=vcc}
+T {weak, the pair foot ramps in 1.5 ns} 45 2460 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2420 0 0 {name=MD4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 280 2390 0 1 {name=l286 sig_type=std_logic lab=enf2}
+C {lab_pin.sym} 240 2420 0 0 {name=l287 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} 280 2450 0 1 {name=l288 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 2420 0 1 {name=l289 sig_type=std_logic lab=gnd}
+T {pair foot driver} 305 2460 0 0 0.18 0.18 {}

@@ -8,8 +8,8 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 220 {}
-L 4 80 220 -80 220 {}
+L 4 80 -20 80 320 {}
+L 4 80 220 -80 320 {}
 L 4 -80 220 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vcc dir=inout}
 L 7 -100 0 -80 0 {}
@@ -41,5 +41,23 @@ T {ibif} -75 154 0 0 0.15 0.15 {}
 B 5 -102.5 177.5 -97.5 182.5 {name=ibdet dir=out}
 L 7 -100 180 -80 180 {}
 T {ibdet} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=park dir=out}
+L 7 -100 200 -80 200 {}
+T {park} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=enf dir=out}
+L 7 -100 220 -80 220 {}
+T {enf} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=enfb dir=out}
+L 7 -100 240 -80 240 {}
+T {enfb} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=gfoot dir=inout}
+L 7 -100 260 -80 260 {}
+T {gfoot} -75 254 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=rfoot dir=inout}
+L 7 -100 280 -80 280 {}
+T {rfoot} -75 274 0 0 0.15 0.15 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=enf2 dir=out}
+L 7 -100 300 -80 300 {}
+T {enf2} -75 294 0 0 0.15 0.15 {}
 T {@symname} -70 -40 0 0 0.2 0.2 {}
-T {@name} -70 225 0 0 0.2 0.2 {}
+T {@name} -70 325 0 0 0.2 0.2 {}

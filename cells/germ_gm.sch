@@ -12,6 +12,8 @@ C {iopin.sym} 1320 -200 3 0 {name=p5 lab=emn}
 C {ipin.sym} -150 -230 0 0 {name=p6 lab=vbase}
 C {iopin.sym} 820 -200 3 0 {name=p7 lab=crep}
 C {ipin.sym} -150 -200 0 0 {name=p8 lab=enb}
+C {iopin.sym} -150 -170 0 0 {name=p9 lab=gfoot}
+C {iopin.sym} -150 -140 0 0 {name=p10 lab=rfoot}
 T {junction areas and perimeters from w and ng with 0.34 um end and 0.38 um shared diffusion} -150 -330 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=3}
 T {2.5 ma, nx 3, vbc up to 0.45 v} 230 -60 0 0 0.18 0.18 {}
@@ -29,9 +31,9 @@ T {2k feed, light on the input} 110 -150 0 0 0.18 0.18 {}
 C {lab_pin.sym} 100 -130 0 0 {name=l3 sig_type=std_logic lab=vbase}
 N 100 -70 100 0 {lab=b1}
 C {sg13g2_pr/rsil.sym} 220 250 0 0 {name=RE1 w=4u l=4.440u model=rsil body=gnd spiceprefix=X b=0 m=1}
-T {10 ohm, 25 mv} 240 240 0 0 0.18 0.18 {}
+T {10 ohm, 25 mv, to the foot switch} 240 240 0 0 0.18 0.18 {}
 N 220 30 220 220 {lab=e1}
-C {lab_pin.sym} 220 280 0 0 {name=l4 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 220 280 0 0 {name=l4 sig_type=std_logic lab=gfoot}
 C {lab_pin.sym} 220 60 0 1 {name=l5 sig_type=std_logic lab=e1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 140 0 0 {name=MC1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -59,7 +61,7 @@ N 1200 -70 1200 0 {lab=b2}
 C {sg13g2_pr/rsil.sym} 1320 250 0 0 {name=RE2 w=4u l=4.440u model=rsil body=gnd spiceprefix=X b=0 m=1}
 T {10 ohm} 1340 240 0 0 0.18 0.18 {}
 N 1320 30 1320 220 {lab=e2}
-C {lab_pin.sym} 1320 280 0 0 {name=l11 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1320 280 0 0 {name=l11 sig_type=std_logic lab=gfoot}
 C {lab_pin.sym} 1320 60 0 1 {name=l12 sig_type=std_logic lab=e2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 140 0 0 {name=MC2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -81,9 +83,9 @@ N 700 -70 700 0 {lab=brep}
 N 700 0 780 0 {lab=brep}
 C {lab_pin.sym} 700 0 0 0 {name=l17 sig_type=std_logic lab=brep}
 C {sg13g2_pr/rsil.sym} 820 250 0 0 {name=RER w=1u l=3.030u model=rsil body=gnd spiceprefix=X b=0 m=1}
-T {30 ohm, 3x re} 840 240 0 0 0.18 0.18 {}
+T {30 ohm, 3x re, own foot} 840 240 0 0 0.18 0.18 {}
 N 820 30 820 220 {lab=erep}
-C {lab_pin.sym} 820 280 0 0 {name=l18 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 820 280 0 0 {name=l18 sig_type=std_logic lab=rfoot}
 C {lab_pin.sym} 820 60 0 1 {name=l19 sig_type=std_logic lab=erep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=MCR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}

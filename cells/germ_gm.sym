@@ -8,8 +8,8 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 180 {}
-L 4 80 180 -80 180 {}
+L 4 80 -20 80 200 {}
+L 4 80 180 -80 200 {}
 L 4 -80 180 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=gnd dir=inout}
 L 7 -100 0 -80 0 {}
@@ -35,5 +35,11 @@ T {crep} -75 114 0 0 0.15 0.15 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=enb dir=in}
 L 7 -100 140 -80 140 {}
 T {enb} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=gfoot dir=inout}
+L 7 -100 160 -80 160 {}
+T {gfoot} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=rfoot dir=inout}
+L 7 -100 180 -80 180 {}
+T {rfoot} -75 174 0 0 0.15 0.15 {}
 T {@symname} -70 -40 0 0 0.2 0.2 {}
-T {@name} -70 185 0 0 0.2 0.2 {}
+T {@name} -70 205 0 0 0.2 0.2 {}

@@ -62,13 +62,13 @@ C {lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 190 0 1 {name=l27 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=vcc}
 T {cuts the pmos mirror when off} 45 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPR l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPR l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 C {lab_pin.sym} 280 250 0 1 {name=l29 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 240 220 0 0 {name=l30 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 280 190 0 1 {name=l31 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 280 220 0 1 {name=l32 sig_type=std_logic lab=vcc}
-T {7.5x, 0.375 ma into the replica} 305 260 0 0 0.18 0.18 {}
+T {10x, 0.5 ma into the replica} 305 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 520 220 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 190 0 1 {name=l33 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 500 220 0 0 {name=l34 sig_type=std_logic lab=brep}
@@ -81,15 +81,15 @@ C {lab_pin.sym} 780 250 0 0 {name=l38 sig_type=std_logic lab=brep}
 T {12k, 8x rb for equal base-current drop} 825 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 1040 220 0 0 {name=RER w=1u l=71.4u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 190 0 0 {name=l39 sig_type=std_logic lab=erep}
-C {lab_pin.sym} 1040 250 0 0 {name=l40 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1040 250 0 0 {name=l40 sig_type=std_logic lab=irfoot}
 T {504 ohm, 8x (re + 2 rt)} 1085 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=MRZ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1320 190 0 1 {name=l41 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 1280 220 0 0 {name=l42 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1320 250 0 1 {name=l43 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1320 250 0 1 {name=l43 sig_type=std_logic lab=park}
 C {lab_pin.sym} 1320 220 0 1 {name=l44 sig_type=std_logic lab=gnd}
-T {grounds the bias when off} 1345 260 0 0 0.18 0.18 {}
+T {parks the bias when off} 1345 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RB1 w=0.5u l=2.647u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 410 0 0 {name=l45 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 0 470 0 0 {name=l46 sig_type=std_logic lab=bp}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1060 410 0 1 {name=l53 sig_type=std_logic lab=ifn}
 C {lab_pin.sym} 1020 440 0 0 {name=l54 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1060 470 0 1 {name=l55 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1060 440 0 1 {name=l56 sig_type=std_logic lab=gnd}
-T {3 ma, low rb and re} 1085 480 0 0 0.18 0.18 {}
+T {4 ma, low rb and re} 1085 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 1300 440 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 1320 410 0 1 {name=l57 sig_type=std_logic lab=ifp}
 C {lab_pin.sym} 1280 440 0 0 {name=l58 sig_type=std_logic lab=bn}
@@ -128,12 +128,12 @@ C {lab_pin.sym} 260 690 0 0 {name=l64 sig_type=std_logic lab=et}
 T {3 ohm degeneration} 305 700 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 520 660 0 0 {name=RT w=8u l=33.041u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 630 0 0 {name=l65 sig_type=std_logic lab=et}
-C {lab_pin.sym} 520 690 0 0 {name=l66 sig_type=std_logic lab=gnd}
-T {30 ohm, degenerates the common mode only} 565 700 0 0 0.18 0.18 {}
+C {lab_pin.sym} 520 690 0 0 {name=l66 sig_type=std_logic lab=ifoot}
+T {30 ohm, degenerates the common mode only, to the foot} 565 700 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 780 660 0 0 {name=RL1 w=4u l=78.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 630 0 0 {name=l67 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 780 690 0 0 {name=l68 sig_type=std_logic lab=ifn}
-T {140 ohm, 0.42 v drop} 825 700 0 0 0.18 0.18 {}
+T {140 ohm, 0.56 v drop} 825 700 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 1040 660 0 0 {name=RL2 w=4u l=78.9u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 630 0 0 {name=l69 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1040 690 0 0 {name=l70 sig_type=std_logic lab=ifp}
@@ -152,3 +152,41 @@ C {lab_pin.sym} -20 880 0 0 {name=l76 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 910 0 1 {name=l77 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 20 880 0 1 {name=l78 sig_type=std_logic lab=gnd}
 T {base clamp} 45 920 0 0 0.18 0.18 {}
+C {ipin.sym} -300 -460 0 0 {name=p109 lab=park}
+C {ipin.sym} -300 -430 0 0 {name=p110 lab=enf}
+C {ipin.sym} -300 -400 0 0 {name=p111 lab=enfb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MFI l=0.13u w=640u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=123.1p ad=121.6p ps=699.24u pd=688.64u}
+C {lab_pin.sym} 20 1070 0 1 {name=l79 sig_type=std_logic lab=ifoot}
+C {lab_pin.sym} -20 1100 0 0 {name=l80 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 20 1130 0 1 {name=l81 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 1100 0 1 {name=l82 sig_type=std_logic lab=gnd}
+T {pair foot, on after the bias} 45 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=MFIR l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+C {lab_pin.sym} 280 1070 0 1 {name=l83 sig_type=std_logic lab=irfoot}
+C {lab_pin.sym} 240 1100 0 0 {name=l84 sig_type=std_logic lab=en}
+C {lab_pin.sym} 280 1130 0 1 {name=l85 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 1100 0 1 {name=l86 sig_type=std_logic lab=gnd}
+T {replica foot, 1/16 for the same drop} 305 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 540 1070 0 1 {name=l87 sig_type=std_logic lab=ifoot}
+C {lab_pin.sym} 500 1100 0 0 {name=l88 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 540 1130 0 1 {name=l89 sig_type=std_logic lab=park}
+C {lab_pin.sym} 540 1100 0 1 {name=l90 sig_type=std_logic lab=gnd}
+T {parks the pair emitters} 565 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1100 0 0 {name=MPIR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 800 1070 0 1 {name=l91 sig_type=std_logic lab=irfoot}
+C {lab_pin.sym} 760 1100 0 0 {name=l92 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 800 1130 0 1 {name=l93 sig_type=std_logic lab=park}
+C {lab_pin.sym} 800 1100 0 1 {name=l94 sig_type=std_logic lab=gnd}
+T {parks the replica emitter} 825 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1100 0 0 {name=MCQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1060 1070 0 1 {name=l95 sig_type=std_logic lab=brep}
+C {lab_pin.sym} 1020 1100 0 0 {name=l96 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 1130 0 1 {name=l97 sig_type=std_logic lab=erep}
+C {lab_pin.sym} 1060 1100 0 1 {name=l98 sig_type=std_logic lab=gnd}
+T {replica base clamp} 1085 1140 0 0 0.18 0.18 {}

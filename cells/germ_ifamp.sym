@@ -8,8 +8,8 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 120 {}
-L 4 80 120 -80 120 {}
+L 4 80 -20 80 180 {}
+L 4 80 120 -80 180 {}
 L 4 -80 120 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vcc dir=inout}
 L 7 -100 0 -80 0 {}
@@ -35,5 +35,14 @@ T {ib} -75 74 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=en dir=in}
 L 7 -100 100 -80 100 {}
 T {en} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=park dir=in}
+L 7 -100 120 -80 120 {}
+T {park} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=enf dir=in}
+L 7 -100 140 -80 140 {}
+T {enf} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=enfb dir=in}
+L 7 -100 160 -80 160 {}
+T {enfb} -75 154 0 0 0.15 0.15 {}
 T {@symname} -70 -40 0 0 0.2 0.2 {}
-T {@name} -70 125 0 0 0.2 0.2 {}
+T {@name} -70 185 0 0 0.2 0.2 {}

@@ -36,10 +36,10 @@ T {250 ua, two tail fingers} 565 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MBOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {cuts the tail when off} 825 40 0 0 0.18 0.18 {}
+T {holds the tail off until the feet are on} 825 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTAIL l=0.26u w=260u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=50.9p ad=49.4p ps=290.36u pd=279.76u}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
@@ -73,9 +73,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MBBZ l=0.13u w=1u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 800 190 0 1 {name=l33 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 760 220 0 0 {name=l34 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 800 250 0 1 {name=l35 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 800 250 0 1 {name=l35 sig_type=std_logic lab=park}
 C {lab_pin.sym} 800 220 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {grounds the bases when off} 825 260 0 0 0.18 0.18 {}
+T {parks the bases when off} 825 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 220 0 0 {name=CBB model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 190 0 0 {name=l37 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 1040 250 0 0 {name=l38 sig_type=std_logic lab=gnd}
@@ -126,3 +126,5 @@ C {sg13g2_pr/cap_cpara.sym} 260 660 0 0 {name=CW2 model=cparasitic C=4f spicepre
 C {lab_pin.sym} 260 630 0 0 {name=l63 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 260 690 0 0 {name=l64 sig_type=std_logic lab=gnd}
 T {wiring to the quad} 305 700 0 0 0.18 0.18 {}
+C {ipin.sym} -300 -490 0 0 {name=p108 lab=park}
+C {ipin.sym} -300 -460 0 0 {name=p109 lab=enfb}

@@ -8,8 +8,8 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 100 {}
-L 4 80 100 -80 100 {}
+L 4 80 -20 80 140 {}
+L 4 80 100 -80 140 {}
 L 4 -80 100 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vcc dir=inout}
 L 7 -100 0 -80 0 {}
@@ -32,5 +32,11 @@ T {ib} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=en dir=in}
 L 7 -100 80 -80 80 {}
 T {en} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=park dir=in}
+L 7 -100 100 -80 100 {}
+T {park} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=enfb dir=in}
+L 7 -100 120 -80 120 {}
+T {enfb} -75 114 0 0 0.15 0.15 {}
 T {@symname} -70 -40 0 0 0.2 0.2 {}
-T {@name} -70 105 0 0 0.2 0.2 {}
+T {@name} -70 145 0 0 0.2 0.2 {}

@@ -15,6 +15,9 @@ C {ipin.sym} -300 -1260 0 0 {name=p7 lab=sel[0]}
 C {ipin.sym} -300 -1220 0 0 {name=p8 lab=ib}
 C {ipin.sym} -300 -1180 0 0 {name=p9 lab=en}
 C {opin.sym} -300 -1140 0 0 {name=p10 lab=test}
+C {ipin.sym} -300 -1100 0 0 {name=p11 lab=park}
+C {ipin.sym} -300 -1060 0 0 {name=p12 lab=enf}
+C {ipin.sym} -300 -1020 0 0 {name=p13 lab=enfb}
 T {as, ad, ps, pd from w and ng: 0.34u end, 0.38u shared diffusion} -360 -1000 0 0 0.2 0.2 {}
 T {bias} -40 -1620 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1500 0 0 {name=M1 l=0.25u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -101,14 +104,14 @@ T {5k, base settles in 0.1 ns} 660 -1105 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -1150 0 0 {name=R2 w=0.5e-6 l=5.566e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 800 -1200 800 -1180 {lab=det_emitter}
 C {lab_pin.sym} 800 -1200 0 1 {name=l29 sig_type=std_logic lab=det_emitter}
-N 800 -1120 800 -1100 {lab=gnd}
-C {lab_pin.sym} 800 -1100 0 1 {name=l30 sig_type=std_logic lab=gnd}
+N 800 -1120 800 -1100 {lab=dfoot}
+C {lab_pin.sym} 800 -1100 0 1 {name=l30 sig_type=std_logic lab=dfoot}
 T {unit 3k, 150 mV at 50 uA} 820 -1105 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 -1150 0 0 {name=R3 w=0.5e-6 l=5.566e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 960 -1200 960 -1180 {lab=replica_emitter}
 C {lab_pin.sym} 960 -1200 0 1 {name=l31 sig_type=std_logic lab=replica_emitter}
-N 960 -1120 960 -1100 {lab=gnd}
-C {lab_pin.sym} 960 -1100 0 1 {name=l32 sig_type=std_logic lab=gnd}
+N 960 -1120 960 -1100 {lab=dfoot}
+C {lab_pin.sym} 960 -1100 0 1 {name=l32 sig_type=std_logic lab=dfoot}
 T {unit 3k, matches r2} 980 -1105 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1120 -1150 0 0 {name=R4 w=0.5e-6 l=5.566e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 N 1120 -1200 1120 -1180 {lab=vcc}
@@ -689,3 +692,17 @@ C {lab_pin.sym} 2020 -1200 0 1 {name=l223 sig_type=std_logic lab=test}
 N 2020 -1120 2020 -1100 {lab=gnd}
 C {lab_pin.sym} 2020 -1100 0 1 {name=l224 sig_type=std_logic lab=gnd}
 T {wire estimate} 2040 -1105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MFD l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
+C {lab_pin.sym} 20 670 0 1 {name=l225 sig_type=std_logic lab=dfoot}
+C {lab_pin.sym} -20 700 0 0 {name=l226 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 20 730 0 1 {name=l227 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 700 0 1 {name=l228 sig_type=std_logic lab=gnd}
+T {detector foot, on after the bias} 45 740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 700 0 0 {name=MPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 280 670 0 1 {name=l229 sig_type=std_logic lab=dfoot}
+C {lab_pin.sym} 240 700 0 0 {name=l230 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 280 730 0 1 {name=l231 sig_type=std_logic lab=park}
+C {lab_pin.sym} 280 700 0 1 {name=l232 sig_type=std_logic lab=gnd}
+T {parks the detector emitters} 305 740 0 0 0.18 0.18 {}

@@ -62,10 +62,103 @@ The noise bench first saved only the IF nodes with .save, and ngspice then kept 
 .noise ("no data saved for Noise analysis"). The .noise runs now come first with everything
 saved, and the transient that follows saves only the IF nodes.
 
-Open warnings
--------------
+Replica base-collector bias above the pair's
+---------------------------------------------
 
-Every transient logs OSDI warnings from the kit's r3_cmc resistor model that V(i2,c) or V(i1,c)
-is greater than specified by vmax, for resistors whose terminals sit near VCC over the grounded
-substrate (the quad and balun loads, the DAC branches, the centre tap). The warning comes from
-the model's own voltage check. It has not been traced further, and no figure is derived from it.
+The first cut held the replica's collector at the drop of a 50 uA current across 10 kohm, about
+0.1 V under the pair's collectors, so the replica ran at 0.455 V of base-collector bias while the
+bias bench listed only the pair's 0.359 V. The cascode's reference now follows the quad's base
+level: a 2.1 kohm drop from VCC and the base-emitter voltage of an npn13G2 at 50 uA (QD in
+germ_bias), so the replica's collector tracks the pair's over supply and temperature. The bias
+bench lists the replica beside the pair. At 1.5 V and 0 C the replica reads 0.387 V against the
+pair's 0.381 V at slow_cold, and 0.408 V at worst over the 10 mismatch samples (scratch runs of
+the bias bench on the schematic).
+
+Balun tail from one minimum device
+----------------------------------
+
+The balun's 6 mA tail was mirrored 120 to 1 from a single 1 um by 0.13 um device, and 10
+mismatch samples spread the balun's DC drop from 75 to 101 mV. The reference is now two 5 um by
+0.26 um fingers at 250 uA and the tail 52 such fingers, a ratio of 26. The longer tail left too
+little drain voltage at slow_cold, so the balun's base divider was raised to 1.5 and 10 kohm (tail
+at 0.33 V instead of 0.26 V). Over the same samples at slow_cold the drop now spans 84 to 94 mV.
+
+Thin-oxide clamps on the LO and RF
+----------------------------------
+
+When disabled, the clamps on lo, on the detector base and on the transconductor bases had their
+gates at VCC while the LO swung their channels below ground, up to 1.95 V across thin oxide at
+fast_cold. These three are now thick-oxide NMOS (sg13_hv_nmos, 0.3 um by 0.45 um). The off bench
+prints the largest gate-to-channel voltage of the thin-oxide MOS on LO and RF nodes (the quad's
+PMOS clamps, 1.63 V at fast_cold) and of the thick ones (1.97 V against 3.3 V).
+
+HBTs over 1.5 V while the core comes up
+---------------------------------------
+
+Disabled, every HBT with a collector resistor to VCC and its base shorted to its emitter sits at
+VCC, 1.6 V at fast_cold, and it stays there until its bias arrives. The first enable bench read
+1.755 V at fast_cold, with the IF pair above 1.5 V for 8.3 ns after EN. The fix has three parts.
+While disabled, every emitter network and base bias is parked at about 0.55 V from a small
+divider in germ_bias, so no HBT sits above about 1.05 V. The pair emitters of the transconductor,
+the IF amplifier and the detector return to ground through foot switches that close only after
+the bias has settled, about 7 ns after EN through an RC delay, and the replicas have their own
+feet, scaled to their currents, that close with EN, so both sides of each mirror see the same
+drop. The transconductor's foot and the release of the quad's clamps come about 1.5 ns after the
+others, so the transconductor pulls its collectors down while the IF pair is already on. Attempts
+and figures are in the enable notes below.
+
+Transconductor drawn, 2.6 dB lost at slow_hot
+---------------------------------------------
+
+With only the transconductor extracted, conv at slow_hot fell from 6.6 dB to 4.0 dB. The drawn
+base nets carry about 8 fF each that the schematic did not have (the 20 um base run from the MIM
+up to the HBT row, the via stack and the clamp), and the RF match outside the core was tuned to
+the schematic's input. The MIMs were turned so that the base is on the top plate, away from the
+substrate, and the match was tuned again to the drawn core: shunt inductor 85 pH instead of 120 pH,
+lattice balun 200 pH and 15 fF instead of 300 pH and 10 fF. With the IF amplifier's current
+raised from 3 to 4 mA a side, conv at slow_hot reads 7.7 dB on the extracted core (scratch run).
+
+Layout slips
+------------
+
+- Magic's rppd and rhigh leave out EXTBlock, so LVS found no resistor. They are now the kit's
+  KLayout PCells read into Magic read-only (layout/kitcell.py), like the npn13G2 at Nx = 3.
+- An rhigh of 7.044 um put its heads off the 5 nm grid. It is now 7.045 um in the schematic and
+  the layout; an rppd of 11.404 um became 11.405 um for the same reason.
+- A TopVia1 drawn as large as its TopMetal1 landing broke the 0.42 um enclosure rule; the via is
+  now drawn 0.5 um inside the metal.
+- Metal1 drawn from a minimum-length NMOS's source and drain pads at the gate pad's height made
+  0.16 um notches (M1.b); the wires now leave the pads downward.
+- In the quad, ntap contacts painted inside the clamps' well made Magic add nBuLay over the well,
+  and the clamps extracted as a pnpMPA; the well tap is drawn as nsd with nsc. Contacts painted
+  over the whole width of the HBT rings broke the contact enclosure and npnG2.e rules; one row of
+  cuts in each ring side passes.
+- In the shunt array, coordinates first given in internal units instead of microns made a 16 mm
+  block whose flat GDS reached 2.8 GB before the run was stopped.
+- xschem takes a net's name from a label, not from a wire's lab attribute; the first redrawn
+  schematics named the inner nets net1, net2 and so on until labels were added.
+
+Bench and measurement slips
+---------------------------
+
+The first settling test expected a 1 ns window straddling a step in amplitude to read the
+average of the two amplitudes. A single-bin transform does not read that way (a window 0.1 ns
+into the larger tone read 0.87 dB short, not 0.46 dB), so the expected settling times were
+recomputed from the windows' own readings. Two scratch runs were lost to vector names: the bias
+line is xdut.vbias, a port of the core, not xdut.xcore.vbias, and the balun's reference is the
+core net ibal.
+
+Resistor model warnings
+-----------------------
+
+Transients and operating points log OSDI warnings from the kit's r3_cmc resistor model: "Irb
+current density is greater than specified by jmax" and "V(i1,c) voltage is greater than
+specified by vmax". The kit's model cards set neither parameter, so the model's own defaults
+apply: jmax is 100 A per um of width and vmax 9.9e9 V. No converged solution comes near those,
+and the warnings come and go between mismatch samples of the same bench (28 in one sample of the
+bias bench at slow_cold, none in the next), so they come from the solver's trial points while the
+operating point is found. The ratings that do matter are the kit's current limits per width,
+2 mA/um for rsil, 1.2 mA/um for rppd and 0.6 mA/um for rhigh. Computed from each resistor's
+design current and width, the highest is the balun's 2 um loads at 3 mA, 1.5 mA/um or 75% of the
+rsil limit; the IF amplifier's loads and tail run at 1 mA/um, and no rppd or rhigh exceeds
+0.3 mA/um.

@@ -37,17 +37,24 @@ pin e2 metal2 28.9 38 30.4 38.5
 rect metal2 19.6 31.55 20.4 41.5
 pin erep metal2 19.6 38 20.4 38.5
 
-# gnd under the resistors
+# substrate taps under the resistors
 foreach {x1 x2} {8.35 12.35 19.0 21.0 27.65 31.65} {
     rect ptap $x1 28.0 $x2 29.2
     rect ptapc [expr {$x1 + 0.3}] 28.3 [expr {$x2 - 0.3}] 28.9
     rect metal1 $x1 28.0 $x2 29.2
 }
-rect metal1 8.42 28.0 12.28 30.255
-rect metal1 19.52 28.0 20.48 31.255
-rect metal1 27.72 28.0 31.58 30.255
 rect metal1 5.5 28.0 34.5 28.6
 pin gnd metal1 5.5 28.0 6.5 28.6
+
+# emitter resistors down to the foot lines, which leave at the left edge
+rect metal2 8.42 29.0 12.28 30.3
+rect metal2 27.72 29.0 31.58 30.3
+rect metal2 -3 29.0 31.58 29.6
+pin gfoot metal2 -3 29.0 -2 29.6
+rect metal2 19.52 30.6 20.48 31.3
+rect via2 19.6 30.7 20.4 31.2
+rect metal3 -3 30.6 20.48 31.3
+pin rfoot metal3 -3 30.6 -2 31.3
 
 # dummies: every terminal to a substrate tap of its own
 foreach x {0 40} {
