@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design work, each time with only the specification and the
 plan to hand. Each finding below is a failing case worked by hand through the plan. The last
 column names the bench or test that shows the fix, and says plainly where nothing covers it yet.
-The benches judge the transistor-level schematic, because no layout has been drawn.
+The transconductor, the quad, the loads and the shunt array are now drawn, and every bench
+simulates their extracted netlists with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +90,68 @@ The benches judge the transistor-level schematic, because no layout has been dra
      - TDI idles low, the start bit is 1, and even parity covers mode, sel and the parity bit
        itself, not the start bit.
      - not covered yet, because the sequencer is not built (pending row review_frame_format)
+
+The first cut of the core was then read at its netlists, benches and sign-off run, and the
+failing cases below were confirmed with single-corner runs of the schematic at typical. They
+were fixed before the blocks they touch were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - C1
+     - Disabled, with the LO at 0 dBm and the RF at -14 dBm, the NMOS clamps on lo, on the
+       detector base and on the transconductor bases see up to 1.95 V from gate to channel at
+       1.6 V, over the 1.65 V that thin oxide is characterised to.
+     - high
+     - The three clamps are thick-oxide NMOS. The quad's PMOS clamps stay thin, with their
+       channels near VCC.
+     - off and large (gate_thin_max_v held to 1.65 V and gate_thick_max_v to 3.3 V by the
+       project's rows oxide_thin_disabled, oxide_thin_enabled and oxide_thick_disabled). No
+       bench reads the oxide across the enable edge.
+   * - C2
+     - When EN rises at 1.6 V, the transconductor reaches 1.745 V Vce and the IF pair sits at
+       1.6 V for 8.5 ns, because every collector rests at VCC while the bias comes up.
+     - high
+     - While disabled, emitter networks and base biases are parked near 0.55 V. The pairs'
+       emitters return to ground through foot switches that close after the bias has settled,
+       the transconductor's last, with the quad's clamps released at the same time. The replicas
+       have their own scaled feet that close with EN.
+     - enable (vce_max_v, locked row vce_enable_edge, and settle_ns)
+   * - C3
+     - The replica's collector sits about 0.1 V under the pair's, so it runs at 0.455 V of
+       base-collector bias, and 8 of 10 mismatch samples exceed 0.45 V, unseen by a bench that
+       lists only the pair.
+     - high
+     - The replica's cascode takes its reference from a copy of the quad's base level less one
+       base-emitter voltage, so the replica's collector follows the pair's.
+     - bias (vbc_max_v over the pair and the replica, and its mismatch row; vbc_pair_v and
+       vbc_replica_v printed)
+   * - C4
+     - The balun's 6 mA tail is mirrored 120 to 1 from one minimum-length device, and over 10
+       seeds the tail spreads from 5.44 to 6.79 mA and the conversion gain by 1.4 dB.
+     - medium
+     - Reference and tail are built from the same 5 um by 0.26 um fingers, 2 and 52 of them.
+     - bias mismatch run (balun_drop_mv and supply_ma printed). The layout does not interleave
+       the tail, because the balun is not drawn.
+   * - C5
+     - The range, the smallest step, the largest Vce, the mean Vbe and the detector step are
+       computed in the decks with no tests, from HBT lists typed by hand.
+     - medium
+     - meas/codes.tcl, meas/devices.tcl and meas/levels.tcl read what the decks write, with
+       tcltest tests, and bench/hbt.txt lists every HBT once.
+     - tests (codes, devices and netlists, the last failing when any npn13G2 of the built
+       netlists is missing from the list)
+   * - C6
+     - Conversion gain at slow_hot is 7.3 dB against 6 dB on the schematic, before any layout.
+     - medium
+     - The drawn transconductor cost 2.6 dB at first. The RF match outside the core was tuned
+       to the drawn core's input and the IF pair runs at 4 mA a side.
+     - conv (cg_code15) on the extracted core
+   * - C7
+     - No bench prints the supply current while disabled, and the resistor model's vmax
+       warnings are not explained.
+     - low
+     - The off bench prints supply_off_ua from its transient. The warnings are the model's
+       default operating limits reached at solver trial points (failure notes).
+     - off (supply_off_ua)

@@ -107,6 +107,23 @@ drop. The transconductor's foot and the release of the quad's clamps come about 
 others, so the transconductor pulls its collectors down while the IF pair is already on. Attempts
 and figures are in the enable notes below.
 
+Enable edge, three attempts
+---------------------------
+
+All three were scratch runs of the enable bench at fast_cold (1.6 V, 0 C), the worst corner for
+this row, with EN rising at 1 ns.
+
+1. Park at 0.39 V and one foot delay of about 7 ns for every pair: 1.581 V. The park divider was
+   switched off with EN, so the parked emitters sagged while the feet were still open, and the
+   transconductor's foot closed while the quad bases were already carrying the LO and had pumped
+   its collectors to 1.69 V. The IF pair then read 1.57 V while the transconductor's turn-on
+   stepped the quad outputs down through the IF coupling capacitors.
+2. Park at 0.55 V, the divider on until the last foot, weaker foot drivers, and a second stage
+   of about 1.5 ns for the transconductor's foot and the quad's clamps: 1.494 V, the IF pair
+   again the worst.
+3. The same with the IF pair at 4 mA a side (raised for the conversion gain): 1.416 V, the IF
+   settling within 0.5 dB 13.5 ns after EN.
+
 Transconductor drawn, 2.6 dB lost at slow_hot
 ---------------------------------------------
 

@@ -123,16 +123,16 @@ proc devices::Worst {results} {
     return $worst
 }
 
-# largest collector-emitter voltage from a time on
-proc devices::vce {table devices {from -Inf}} {
+# largest value of a measure of each device's three nodes, from a time on
+proc devices::Peak {table devices from measure} {
     set times [lindex $table 1 0]
     set results {}
     foreach device $devices {
-        lassign $device name collector base emitter
+        lassign $device name first second third
         set peak -Inf
-        foreach time $times vc [column $table $collector] ve [column $table $emitter] {
-            if {$time >= $from && $vc - $ve > $peak} {
-                set peak [expr {$vc - $ve}]
+        foreach time $times a [column $table $first] b [column $table $second] c [column $table $third] {
+            if {$time >= $from} {
+                set peak [expr {max($peak, [apply $measure $a $b $c])}]
             }
         }
         if {$peak == -Inf} {
@@ -141,6 +141,11 @@ proc devices::vce {table devices {from -Inf}} {
         lappend results $name $peak
     }
     Worst $results
+}
+
+# largest collector-emitter voltage
+proc devices::vce {table devices {from -Inf}} {
+    Peak $table $devices $from {{collector base emitter} {expr {$collector - $emitter}}}
 }
 
 # time-weighted mean of one node over a window, linear between samples
@@ -177,26 +182,7 @@ proc devices::vbe {table devices from to} {
 
 # largest gate-to-channel voltage, gate to drain or gate to source
 proc devices::gate {table devices {from -Inf}} {
-    set times [lindex $table 1 0]
-    set results {}
-    foreach device $devices {
-        lassign $device name drain gateNode source
-        set peak -Inf
-        foreach time $times vd [column $table $drain] vg [column $table $gateNode] vs [column $table $source] {
-            if {$time < $from} {
-                continue
-            }
-            set value [expr {max(abs($vg - $vd), abs($vg - $vs))}]
-            if {$value > $peak} {
-                set peak $value
-            }
-        }
-        if {$peak == -Inf} {
-            error "no sample at or after [format %g $from] s"
-        }
-        lappend results $name $peak
-    }
-    Worst $results
+    Peak $table $devices $from {{drain gate source} {expr {max(abs($gate - $drain), abs($gate - $source))}}}
 }
 
 # one NAME=KIND:FILE:LIST[:FROM[:TO]] right-hand side, giving {device value}

@@ -6,8 +6,9 @@ over 0 to 85 C. A 4-bit code sets the conversion gain over more than 10 dB while
 stays fixed. It forms one receive channel of a network-analyser frequency extender.
 
 The Gilbert stack fits the low supply because the transconductor's npn13G2 devices run in moderate
-saturation, with their base-collector junction forward biased by 0.33 to 0.39 V at 1.5 V and
-0 C. A replica mirror sets that bias, and the bias bench prints it.
+saturation, with their base-collector junction forward biased by up to 0.45 V at 1.5 V and
+0 C. A replica mirror sets that bias, with its collector held at a copy of the quad's base level
+less one base-emitter voltage, and the bias bench prints the bias of the pair and the replica.
 
 ```
  RF 50R --[lattice balun + match]--> rfp/rfn --> germ_gm (pseudo-diff, Re, replica bias) --+
@@ -21,8 +22,17 @@ saturation, with their base-collector junction forward biased by 0.33 to 0.39 V 
                                                 TEST
 ```
 
-The networks left of rfp/rfn and lo are off the core, in bench/fixture.spice, with inductor
+An eighth leaf, germ_bias, holds the reference mirrors, the MOS stage of the replica loop, the park
+divider and the delay of the pairs' feet. The networks left of rfp/rfn and lo are off the core, in bench/fixture.spice, with inductor
 Q = 15 and capacitor Q = 30 at the carrier.
+
+The transconductor, the quad, the quad loads and the shunt array are drawn by one Magic script
+each in layout/ (pictures in doc/img/). Each has its own configuration of kind analog that checks
+it with the kit's DRC deck and LVS and holds one row on the block alone, and every bench of the
+whole circuit simulates their extracted netlists (capacitance only) with the other blocks as
+schematics. While disabled, every HBT has its base shorted to its emitter and its emitter network
+parked near 0.55 V. When EN rises, the replicas and the bias come up first and the pairs' emitter
+feet close about 7 ns later, so no HBT exceeds 1.5 V collector-emitter on the way.
 
 ## Results
 
@@ -71,8 +81,9 @@ repository's root:
 
 | Command | What it does |
 |---|---|
-| `make conv` | builds the netlists from the schematics and runs the whole-circuit conversion at the typical corner, printing conversion gain, supply power, LO leakage and the LO swing at the quad bases |
-| `make check` | builds the netlists, runs the tests (`tclsh tests/all.tcl`), runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run |
+| `make conv` | builds the netlists from the schematics and the drawn layouts and runs the whole-circuit conversion at the typical corner, printing conversion gain, supply power, LO leakage and the LO swing at the quad bases |
+| `make check` | builds the netlists and the layouts, runs the tests (`tclsh tests/all.tcl`), runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run |
+| `make pictures` | redraws the pictures of the drawn blocks in doc/img/ from the built layouts |
 
 The project needs these tools, which it does not build:
 
@@ -81,17 +92,21 @@ The project needs these tools, which it does not build:
 | `signoff` | the sign-off command. It runs the benches at every corner and over mismatch, holds each figure to the specification's limit and plants the faults. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending |
 | ngspice 45 | every bench |
 | xschem | netlists from the leaf schematics |
-| tclsh 8.6 | the IF-tone, loop-gain and noise measurements and their tests |
+| Magic 8.3 | the drawn blocks, from layout/*.tcl |
+| KLayout | the kit's PCells for the npn13G2, rppd and rhigh that the scripts place (layout/kitcell.py), and the pictures (doc/layout_png.py); signoff also runs the kit's DRC deck with it |
+| netgen | LVS, run by signoff |
+| tclsh 8.6 | the measurements in meas/ and their tests |
 | the ihp-sg13g2 kit under PDK_ROOT | devices, models and symbols |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | the seven leaf cells as xschem schematics with their symbols |
+| cells/ | the eight leaf cells as xschem schematics with their symbols (the seven blocks and germ_bias) |
+| layout/ | one Magic script a drawn block, the shared drawing procedures, and the call into the kit's PCells |
 | spice/germ_core.spice | the core: the leaves with estimated wire loads between them |
-| bench/ | the fixture and one ngspice deck a bench |
-| meas/ | iftone.tcl (IF tones in dBm), loopgain.tcl (phase margin), nfest.tcl (noise-figure estimate) |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| bench/ | the fixture, one ngspice deck a bench, the lists of HBTs and clamps that the device measurements read, and the short benches of the drawn blocks |
+| meas/ | iftone.tcl (IF tones in dBm, settling), loopgain.tcl (phase margin), nfest.tcl (noise-figure estimate), devices.tcl (Vce, mean Vbe, gate oxide voltage), codes.tcl (gain range and step), levels.tcl (detector step and settling) |
+| signoff/ | the configuration of the whole circuit, one of kind analog a drawn block, the copy of the locked limits and the pending list |
 | tests/ | tcltest tests, their case generator and cases, and the planted faults |
-| doc/ | the design review, the CPU ledger, the sequencer's rules and the design failures |
+| doc/ | the design review, the CPU ledger, the gain lineup over corners, the sequencer's rules, the design failures and the pictures of the drawn blocks |
