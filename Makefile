@@ -61,7 +61,7 @@ check: netlists layouts test signoff pending
 
 # README's results table from the last sign-off run
 results:
-	tclsh doc/results.tcl build/signoff/germ/spec signoff/germ.limits.toml README.md
+	tclsh doc/results.tcl build/signoff/germ/spec README.md signoff/germ.limits.toml signoff/germ.toml
 
 clean:
 	rm -rf build

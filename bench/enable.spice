@@ -1,11 +1,11 @@
-* GERM enable edge: EN rises at 1 ns with the LO at 0 dBm and the RF at -14 dBm applied
+* GERM enable edge: EN rises at 0.5 ns with the LO at 0 dBm and the RF at -14 dBm applied
 .include spice/germ_core.spice
 .include bench/fixture.spice
 .options method=gear reltol=1e-4
 
 vcc vcc 0 {vdd}
 xiref iref germ_iref_src
-xpins en code3 code2 code1 code0 sel1 sel0 germ_pins enable=1 code=15 sel=0 ten=1n
+xpins en code3 code2 code1 code0 sel1 sel0 germ_pins enable=1 code=15 sel=0 ten=0.5n
 xsrc rf lsrc germ_sources prf=-14 plo=0
 xrfnet rf rfp rfn germ_rf_net
 xlonet lsrc lo germ_lo_net
@@ -17,7 +17,7 @@ xtest test germ_test_load
 .save v(ifp) v(ifn)
 
 .control
-tran 0.5p 18n 0 0.5p
+tran 0.5p 22n 0 0.5p
 set wr_singlescale
 set wr_vecnames
 wrdata enable_devices.txt $probes

@@ -35,5 +35,8 @@ print ic_ma
 ac lin 1 94g 94g
 let gm_ms = 1000*abs((i(vcolp) - i(vcoln))/(v(rfp) - v(rfn)))
 print gm_ms
+ac lin 1 1g 1g
+let gm_1g_ms = 1000*abs((i(vcolp) - i(vcoln))/(v(rfp) - v(rfn)))
+print gm_1g_ms
 .endc
 .end

@@ -1,8 +1,8 @@
 CPU ledger
 ==========
 
-Every bench runs at four corners, and ifpath and bias also over 10 fixed-seed mismatch samples at
-typical. The planted DAC fault reruns gain_step (the ifpath bench) at every corner. One ngspice
+Every bench runs at four corners, and ifpath, bias and conv also over 10 fixed-seed mismatch
+samples at typical. The planted DAC fault reruns gain_step (the ifpath bench) at every corner. One ngspice
 run is one thread, and signoff runs as many at once as there are cores.
 
 Rate
@@ -17,8 +17,10 @@ MOS devices to every time step.
 Ledger
 ------
 
-Wall seconds of each run in the clean-clone run of .ci/run on 2026-12-19, from its run folders
-(start of the deck to the end of its log), with up to eight runs sharing eight cores.
+Wall seconds of each run in `signoff run signoff/germ.toml` on 2026-12-19 with the four drawn
+blocks extracted, from its run folders (start of the deck to the end of its log or post command),
+with up to eight runs sharing eight cores. The enable bench then ran 18 ns; it now runs 22 ns,
+about a fifth longer.
 
 .. list-table::
    :header-rows: 1
@@ -28,48 +30,53 @@ Wall seconds of each run in the clean-clone run of .ci/run on 2026-12-19, from i
      - Runs
      - Seconds a run
      - Seconds in all
+   * - enable
+     - 18 ns transient
+     - 4 corners
+     - 627 to 702
+     - 2658
    * - conv
      - 4 ns transient
-     - 4 corners
-     - 90 to 108
-     - 403
+     - 4 corners and 10 samples
+     - 175 to 199 (corners), 125 to 164 (samples)
+     - 2192
    * - ifpath
      - 16 operating points and 1 GHz AC points
-     - 4 corners and 10 samples (the 4 fault reruns are not in this column)
-     - 11 to 18
-     - 193
+     - 4 corners and 10 samples
+     - 22 to 51
+     - 427
    * - large
      - 3 ns and 6 ns transients
      - 4 corners
-     - 219 to 245
-     - 915
+     - 401 to 431
+     - 1660
    * - bias
      - operating point
      - 4 corners and 10 samples
-     - 1 to 2
-     - 17
+     - 1 to 4
+     - 35
    * - det
      - 12 ns transient
      - 4 corners
-     - 231 to 274
-     - 996
+     - 343 to 407
+     - 1478
    * - off
      - 3 ns transient
      - 4 corners
-     - 55 to 66
-     - 249
+     - 92 to 105
+     - 390
    * - stab
      - two AC sweeps, 701 points each
      - 4 corners
-     - 1 to 2
-     - 7
+     - 3 to 8
+     - 22
    * - noise
      - two .noise points and a 4 ns transient
      - 4 corners
-     - 110 to 118
-     - 461
+     - 131 to 167
+     - 597
 
-The spec check took 445 s and the fault check 16 s. The whole of .ci/run took 7 min 49 s of
-wall time and 54 min 38 s of CPU time on 8 cores, against the 30 minutes allowed. On 2 cores the
-same work would take about 28 minutes, inside the 110 minutes allowed. The largest single runs
-(det and large, near 4 minutes each) set the floor on many cores.
+That run took 21 min 17 s of wall time and 152 min of CPU time, the fault check (the DAC fault
+rerunning ifpath at every corner) 27 s of it. Each configuration of a drawn block takes 25 to 40 s,
+most of it in the kit's DRC deck. The CI figure is given below once the clean-clone run has been
+made.

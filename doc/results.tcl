@@ -1,11 +1,12 @@
 # Writes the results table of README.md from a sign-off run's spec/values.csv and spec/table.md:
-#   tclsh doc/results.tcl build/signoff/germ/spec signoff/germ.limits.toml README.md
+#   tclsh doc/results.tcl build/signoff/germ/spec README.md signoff/germ.limits.toml signoff/germ.toml
+# The configurations are given in the order of their rows in table.md: the included limits first.
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] .. meas iftone.tcl]
 
-lassign $argv folder limits readme
-if {$readme eq ""} {
-    puts stderr "usage: tclsh doc/results.tcl SPEC_FOLDER LIMITS README"
+set configurations [lassign $argv folder readme]
+if {[llength $configurations] == 0} {
+    puts stderr "usage: tclsh doc/results.tcl SPEC_FOLDER README CONFIGURATION ..."
     exit 2
 }
 
@@ -16,13 +17,15 @@ proc readLines {path} {
     return $lines
 }
 
-# row names in the order of the limits file, which table.md follows
+# row names in the order of the configurations, which table.md follows
 set names {}
-set section ""
-foreach line [readLines $limits] {
-    regexp {^\[\[(\w+)\]\]} $line -> section
-    if {$section eq "spec" && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
-        lappend names $name
+foreach configuration $configurations {
+    set section ""
+    foreach line [readLines $configuration] {
+        regexp {^\[\[(\w+)\]\]} $line -> section
+        if {$section eq "spec" && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+            lappend names $name
+        }
     }
 }
 
@@ -35,7 +38,7 @@ foreach line [lrange [readLines [file join $folder table.md]] 2 end] {
 }
 
 if {[llength $names] != [llength $rows]} {
-    puts stderr "results.tcl: [llength $names] rows in $limits but [llength $rows] in table.md"
+    puts stderr "results.tcl: [llength $names] rows in [join $configurations {, }] but [llength $rows] in table.md"
     exit 1
 }
 

@@ -173,7 +173,8 @@ proc iftone::iip3 {path frequency1 frequency2 input {window 1e-9} {load 100.0}} 
 
 # time from an edge until the tone stays within a tolerance of its final amplitude: the end of the
 # last window that is off by more than the tolerance, windows starting at the edge every 0.1 ns
-# (at least one window after the edge, so never less than the window)
+# (at least one window after the edge, so never less than the window). A tone that is not
+# settled 2 ns before the end of the data gives no figure, because its final amplitude is unknown.
 
 proc iftone::settle {path frequency edge tolerance {window 1e-9} {load 100.0}} {
     set wave [readwave $path]
@@ -197,6 +198,9 @@ proc iftone::settle {path frequency edge tolerance {window 1e-9} {load 100.0}} {
         if {!($level > 0) || abs(20.0 * log10($level / $final)) > $tolerance} {
             set settled $stop
         }
+    }
+    if {$settled > [lindex $times end] - 2e-9} {
+        error [format "%s: not settled 2 ns before the end of the data, last off at %g s" $path $settled]
     }
     expr {1e9 * ($settled - $edge)}
 }

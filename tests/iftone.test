@@ -230,6 +230,10 @@ test settle-1.4 {an edge with no whole window after it fails} -body {
     iftone::settle [case tone_step.txt] 1e9 7.5e-9 0.5
 } -returnCodes error -match glob -result {*leaves no whole window*}
 
+test settle-1.7 {a tone still growing at the end of the data fails} -body {
+    iftone::settle [case tone_ramp.txt] 1e9 1e-9 0.5
+} -returnCodes error -match glob -result {*not settled 2 ns before the end*}
+
 test settle-1.5 {a missing file fails} -body {
     iftone::settle [case no_such_tone.txt] 1e9 1e-9 0.5
 } -returnCodes error -match glob -result {*no such file}

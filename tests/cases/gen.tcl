@@ -189,3 +189,11 @@ for {set index 0} {$index <= 8000} {incr index} {
     lappend lines [sample $time [expr {$amplitude * cos(2.0 * $pi * 1e9 * $time + 0.4)}]]
 }
 write tone_step.txt "1 GHz at 0.1 V peak to 4 ns, then 0.2 V, 0 to 8 ns at 1 ps" $lines
+
+# if tone growing from 0.1 V to 0.2 V peak over the whole 8 ns at 1 ps, never settled
+set lines {}
+for {set index 0} {$index <= 8000} {incr index} {
+    set time [expr {1e-12 * $index}]
+    lappend lines [sample $time [expr {(0.1 + 0.1 * $time / 8e-9) * cos(2.0 * $pi * 1e9 * $time)}]]
+}
+write tone_ramp.txt "1 GHz growing from 0.1 V to 0.2 V peak over 0 to 8 ns at 1 ps" $lines
