@@ -17,7 +17,7 @@ xtest test germ_test_load
 .save v(ifp) v(ifn)
 
 .control
-tran 0.5p 22n 0 0.5p
+tran 0.5p 24n 0 0.5p
 set wr_singlescale
 set wr_vecnames
 wrdata enable_devices.txt $probes

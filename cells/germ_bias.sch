@@ -217,21 +217,21 @@ C {lab_pin.sym} 540 1790 0 1 {name=l242 sig_type=std_logic lab=enf}
 C {lab_pin.sym} 500 1760 0 0 {name=l243 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 540 1730 0 1 {name=l244 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 540 1760 0 1 {name=l245 sig_type=std_logic lab=vcc}
-T {weak, the if and detector feet ramp in 0.5 ns} 565 1800 0 0 0.18 0.18 {}
+T {weak, the pair foot ramps in 0.5 ns} 565 1800 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1760 0 0 {name=MD2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 800 1730 0 1 {name=l246 sig_type=std_logic lab=enf}
 C {lab_pin.sym} 760 1760 0 0 {name=l247 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 800 1790 0 1 {name=l248 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 800 1760 0 1 {name=l249 sig_type=std_logic lab=gnd}
-T {foot driver} 825 1800 0 0 0.18 0.18 {}
+T {pair foot driver} 825 1800 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MFG l=0.13u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=115.5p ad=114p ps=656.2u pd=645.6u}
 C {lab_pin.sym} 20 1950 0 1 {name=l250 sig_type=std_logic lab=gfoot}
-C {lab_pin.sym} -20 1980 0 0 {name=l251 sig_type=std_logic lab=enf2}
+C {lab_pin.sym} -20 1980 0 0 {name=l251 sig_type=std_logic lab=enf}
 C {lab_pin.sym} 20 2010 0 1 {name=l252 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 1980 0 1 {name=l253 sig_type=std_logic lab=gnd}
-T {pair foot, 2 ohm, on last} 45 2020 0 0 0.18 0.18 {}
+T {pair foot, 2 ohm, first} 45 2020 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1980 0 0 {name=MFR l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.5p ad=19p ps=118.2u pd=107.6u}
 C {lab_pin.sym} 280 1950 0 1 {name=l254 sig_type=std_logic lab=rfoot}
@@ -242,7 +242,7 @@ T {replica foot, 1/6 for the same drop} 305 2020 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=MPG1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 540 1950 0 1 {name=l258 sig_type=std_logic lab=gfoot}
-C {lab_pin.sym} 500 1980 0 0 {name=l259 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} 500 1980 0 0 {name=l259 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 540 2010 0 1 {name=l260 sig_type=std_logic lab=park}
 C {lab_pin.sym} 540 1980 0 1 {name=l261 sig_type=std_logic lab=gnd}
 T {parks the pair emitters} 565 2020 0 0 0.18 0.18 {}
@@ -289,11 +289,12 @@ C {lab_pin.sym} 20 2450 0 1 {name=l282 sig_type=std_logic lab=enf2}
 C {lab_pin.sym} -20 2420 0 0 {name=l283 sig_type=std_logic lab=enf2b}
 C {lab_pin.sym} 20 2390 0 1 {name=l284 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 2420 0 1 {name=l285 sig_type=std_logic lab=vcc}
-T {weak, the pair foot ramps in 1.5 ns} 45 2460 0 0 0.18 0.18 {}
+T {weak, the if and detector feet ramp slowly} 45 2460 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 2420 0 0 {name=MD4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 280 2390 0 1 {name=l286 sig_type=std_logic lab=enf2}
 C {lab_pin.sym} 240 2420 0 0 {name=l287 sig_type=std_logic lab=enf2b}
 C {lab_pin.sym} 280 2450 0 1 {name=l288 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 280 2420 0 1 {name=l289 sig_type=std_logic lab=gnd}
-T {pair foot driver} 305 2460 0 0 0.18 0.18 {}
+T {if and detector foot driver} 305 2460 0 0 0.18 0.18 {}
+C {opin.sym} -300 -220 0 0 {name=p117 lab=enf2b}

@@ -8,8 +8,8 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 320 {}
-L 4 80 220 -80 320 {}
+L 4 80 -20 80 340 {}
+L 4 80 220 -80 340 {}
 L 4 -80 220 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vcc dir=inout}
 L 7 -100 0 -80 0 {}
@@ -59,5 +59,8 @@ T {rfoot} -75 274 0 0 0.15 0.15 {}
 B 5 -102.5 297.5 -97.5 302.5 {name=enf2 dir=out}
 L 7 -100 300 -80 300 {}
 T {enf2} -75 294 0 0 0.15 0.15 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=enf2b dir=out}
+L 7 -100 320 -80 320 {}
+T {enf2b} -75 314 0 0 0.15 0.15 {}
 T {@symname} -70 -40 0 0 0.2 0.2 {}
-T {@name} -70 325 0 0 0.2 0.2 {}
+T {@name} -70 345 0 0 0.2 0.2 {}

@@ -19,8 +19,8 @@ Ledger
 
 Wall seconds of each run in `signoff run signoff/germ.toml` on 2026-12-19 with the four drawn
 blocks extracted, from its run folders (start of the deck to the end of its log or post command),
-with up to eight runs sharing eight cores. The enable bench then ran 18 ns; it now runs 22 ns,
-about a fifth longer.
+with up to eight runs sharing eight cores. The enable bench then ran 18 ns; it now runs 24 ns,
+about a third longer.
 
 .. list-table::
    :header-rows: 1

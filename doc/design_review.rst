@@ -115,7 +115,7 @@ were fixed before the blocks they touch were drawn.
      - high
      - While disabled, emitter networks and base biases are parked near 0.55 V. The pairs'
        emitters return to ground through foot switches that close after the bias has settled,
-       the transconductor's last, with the quad's clamps released at the same time. The replicas
+       the transconductor's first, with the quad's clamps released at the same time. The replicas
        have their own scaled feet that close with EN.
      - enable (vce_max_v, locked row vce_enable_edge, and settle_ns)
    * - C3

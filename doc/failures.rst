@@ -81,7 +81,13 @@ The balun's 6 mA tail was mirrored 120 to 1 from a single 1 um by 0.13 um device
 mismatch samples spread the balun's DC drop from 75 to 101 mV. The reference is now two 5 um by
 0.26 um fingers at 250 uA and the tail 52 such fingers, a ratio of 26. The longer tail left too
 little drain voltage at slow_cold, so the balun's base divider was raised to 1.5 and 10 kohm (tail
-at 0.33 V instead of 0.26 V). Over the same samples at slow_cold the drop now spans 84 to 94 mV.
+at 0.33 V instead of 0.26 V). Over the same samples at slow_cold the drop now spans 84 to 94 mV
+(scratch runs), and at typical process, 1.5 V and 0 C it spans 81 to 87 mV with the supply current
+from 19.6 to 21.3 mA (bias bench, sign-off run of 2026-12-19, with the IF pair already at 4 mA).
+The conversion gain did not tighten with it: over the same 10 seeds of conv at tt, on the
+extracted core of that run, it spans 10.75 to 12.39 dB, with the LO swing at the quad bases from
+169 to 183 mV and the supply power from 31.5 to 34.1 mW. The balun's tail was therefore not the
+main source of that spread; the other mirrors of the bias have not been sized for matching yet.
 
 Thin-oxide clamps on the LO and RF
 ----------------------------------
@@ -103,15 +109,17 @@ divider in germ_bias, so no HBT sits above about 1.05 V. The pair emitters of th
 the IF amplifier and the detector return to ground through foot switches that close only after
 the bias has settled, about 7 ns after EN through an RC delay, and the replicas have their own
 feet, scaled to their currents, that close with EN, so both sides of each mirror see the same
-drop. The transconductor's foot and the release of the quad's clamps come about 1.5 ns after the
-others, so the transconductor pulls its collectors down while the IF pair is already on. Attempts
+drop. The transconductor's foot closes first, with the release of the quad's clamps, and the IF
+amplifier's and the detector's feet about 1.5 ns later, so the transconductor's turn-on does not
+disturb a running IF pair. The park
+divider draws 24 to 42 uA while disabled (supply_off_ua of the off bench in the same run). Attempts
 and figures are in the enable notes below.
 
-Enable edge, three attempts
----------------------------
+Enable edge, four attempts
+--------------------------
 
-All three were scratch runs of the enable bench at fast_cold (1.6 V, 0 C), the worst corner for
-this row, with EN rising at 1 ns.
+All were scratch runs of the enable bench at fast_cold (1.6 V, 0 C), the worst corner for this
+row, with EN rising at 1 ns (at 0.5 ns in the fourth), and the fourth also at slow_hot.
 
 1. Park at 0.39 V and one foot delay of about 7 ns for every pair: 1.581 V. The park divider was
    switched off with EN, so the parked emitters sagged while the feet were still open, and the
@@ -122,7 +130,15 @@ this row, with EN rising at 1 ns.
    of about 1.5 ns for the transconductor's foot and the quad's clamps: 1.494 V, the IF pair
    again the worst.
 3. The same with the IF pair at 4 mA a side (raised for the conversion gain): 1.416 V, the IF
-   settling within 0.5 dB 13.5 ns after EN.
+   settling within 0.5 dB 13.5 ns after EN. At slow_hot, though, the IF tone was still growing
+   19 ns after EN: the transconductor's turn-on stepped the quad outputs down by 0.5 V into the
+   running IF pair's coupling capacitors, and its bias took several nanoseconds to recover.
+4. The order swapped: the transconductor's foot and the quad's clamps first, the IF and detector
+   feet and the balun's tail about 1.5 ns later (3 ns at slow_hot), so the step reaches the IF
+   bases while the IF pair is still parked. 1.437 V at fast_cold and 1.253 V at slow_hot, with
+   the IF settled 12.0 and 16.6 ns after EN. The last few percent at slow_hot are the IF pair
+   warming up after its foot closes (the npn13G2's self-heating), which its replica does not
+   follow. The enable bench runs 24 ns so that the settling is read with margin.
 
 Transconductor drawn, 2.6 dB lost at slow_hot
 ---------------------------------------------

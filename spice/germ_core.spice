@@ -6,14 +6,14 @@ xcore vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] se
 
 * the replica bias loop closes between vbias and vbase, which the stability bench opens
 .subckt germ_core_loop vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] sel[1] sel[0] vbias vbase
-xbias vcc gnd iref en enb vbias crep ibal ibif ibdet park enf enfb gfoot rfoot enf2 germ_bias
+xbias vcc gnd iref en enb vbias crep ibal ibif ibdet park enf enfb gfoot rfoot enf2 enf2b germ_bias
 xgm gnd rfp rfn emp emn vbase crep enb gfoot rfoot germ_gm
-xbal vcc gnd lo lop lon ibal en park enfb germ_lobal
-xquad vcc gnd emp emn lop lon outp outn enf2 germ_quad
+xbal vcc gnd lo lop lon ibal en park enf2b germ_lobal
+xquad vcc gnd emp emn lop lon outp outn enf germ_quad
 xload vcc gnd outp outn ifcm germ_load
 xdac vcc gnd outp outn code[3] code[2] code[1] code[0] germ_dac
-xif vcc gnd outp outn ifp ifn ibif en park enf enfb germ_ifamp
-xdet vcc gnd lo vbias ifcm sel[1] sel[0] ibdet en test park enf enfb germ_lodet
+xif vcc gnd outp outn ifp ifn ibif en park enf2 enf2b germ_ifamp
+xdet vcc gnd lo vbias ifcm sel[1] sel[0] ibdet en test park enf2 enf2b germ_lodet
 
 * wire loads between the blocks, from the drawn blocks' pin positions: the transconductor's emp and emn
 * leave its top edge 19 um apart and enter the quad's bottom edge 3.5 um apart, about 12 um of metal3
