@@ -118,4 +118,4 @@ The project needs these tools, which it does not build:
 | meas/ | iftone.tcl (IF tones in dBm, settling), loopgain.tcl (phase margin), nfest.tcl (noise-figure estimate), devices.tcl (Vce, mean Vbe, gate oxide voltage), codes.tcl (gain range and step), levels.tcl (detector step and settling) |
 | signoff/ | the configuration of the whole circuit, one of kind analog a drawn block, the copy of the locked limits and the pending list |
 | tests/ | tcltest tests, their case generator and cases, and the planted faults |
-| doc/ | the design review, the CPU ledger, the gain lineup over corners, the sequencer's rules, the design failures and the pictures of the drawn blocks |
+| doc/ | the design review, the CPU ledger, the drawn blocks and their floorplan, the gain lineup over corners, the sequencer's rules, the design failures and the pictures of the drawn blocks |
