@@ -1,5 +1,8 @@
 # drawing procs shared by the block scripts; units are microns
 
+# fixed seed, so the generated cells keep their names from run to run
+random seed 1
+
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer

@@ -1,5 +1,4 @@
-# germ_dac: RAk left and RBk right of the centre line, each switch Mk on it, outp and outn rails
-# at the side edges leaving through the top, code lines and vcc through the bottom
+# microns; each branch's halves mirror about the centre line, with its switch on the line
 source layout/draw.tcl
 set block germ_dac
 

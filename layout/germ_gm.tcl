@@ -1,6 +1,4 @@
-# germ_gm: one row of HBTs, dummy Q1 QR Q2 dummy, mirrored about the replica at x = 20; emitter
-# resistors and clamps below the row, base feeds and the vbase line below them, input MIMs at the
-# bottom with rfp and rfn leaving downward; emp, crep and emn leave at the top toward the quad
+# microns; everything below the row mirrors about the replica at x = 20
 source layout/draw.tcl
 set block germ_gm
 

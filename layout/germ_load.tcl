@@ -1,5 +1,4 @@
-# germ_load: quad loads RL1 and RL2 side by side, LO filter MIMs outside them, centre-tap rhigh
-# between them; outp, outn and ifcm leave at the bottom edge toward the quad and the DAC
+# microns; outp, outn and ifcm leave at the bottom edge toward the quad and the shunt array
 source layout/draw.tcl
 set block germ_load
 
