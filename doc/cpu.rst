@@ -78,5 +78,16 @@ about a third longer.
 
 That run took 21 min 17 s of wall time and 152 min of CPU time, the fault check (the DAC fault
 rerunning ifpath at every corner) 27 s of it. Each configuration of a drawn block takes 25 to 40 s,
-most of it in the kit's DRC deck. The CI figure is given below once the clean-clone run has been
-made.
+most of it in the kit's DRC deck.
+
+CI
+--
+
+The clean-clone run of .ci/run on 2026-12-19, with an empty HOME and the enable bench at 24 ns,
+exited 0 after 34 min 57 s of wall time and 177 min of CPU time. For its first 20 minutes an
+earlier CI run that had been stopped only in part still held eight ngspice runs on the same eight
+cores, so that wall time is about 10 minutes longer than the work needs, and the per-run seconds
+of that run (enable 1275 to 1330 s, large 807 to 906 s) are inflated the same way. Its 177 CPU
+minutes put a floor of 22 minutes on eight cores; with the enable bench started first, as
+germ.toml lists it, the estimate for CI alone is 24 to 26 minutes against the 30 allowed, and
+about 90 minutes on 2 cores against the 110 allowed. A run of CI alone has not been timed since.

@@ -37,7 +37,8 @@ on the way.
 
 ## Results
 
-The figures below come from `signoff run signoff/germ.toml` on 2026-12-19 (verdict SIGNOFF OPEN).
+The figures below come from `signoff run signoff/germ.toml`, run by .ci/run in a clean clone on
+2026-12-19 (verdict SIGNOFF OPEN).
 Every figure of a transistor row is from the core with the transconductor, the quad, the quad
 loads and the shunt array extracted from their drawn layouts (capacitance only) and the other
 four blocks as transistor-level schematics with estimated wire loads. signoff calls such a run
@@ -52,20 +53,20 @@ MOS that sit on LO and RF nodes.
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | Mismatch, worst of the samples | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_tt: whole circuit at typical, code 15, 94 GHz RF against a 93 GHz LO at 0 dBm, 1 GHz IF into 100 ohm (transistors) | at least 6 | dB | 11.82 |  |  |  |  | met on the schematic |
-| cg_code15: conversion gain at code 15, IF power into 100 ohm over available RF power (transistors) | at least 6 | dB | 11.82 | 9.854 | 7.738 | 14.27 |  | met on the schematic |
+| cg_code15: conversion gain at code 15, IF power into 100 ohm over available RF power (transistors) | at least 6 | dB | 11.82 | 9.854 | 7.737 | 14.27 |  | met on the schematic |
 | gain_range: gain from code 15 to code 0, IF path AC response at 1 GHz with the quad held switched (transistors) | at least 10 | dB | 12.8 | 12.18 | 11.64 | 13.56 |  | met on the schematic |
 | gain_step: smallest gain step between neighbouring codes, so gain rises monotonically with code (transistors) | at least 0.05 | dB | 0.4687 | 0.4595 | 0.4538 | 0.4782 |  | met on the schematic |
 | gain_range_mismatch: gain range over mismatch (transistors) | at least 10 | dB |  |  |  |  | 12.49 (10 samples) | met on the schematic |
 | gain_step_mismatch: smallest gain step over mismatch (transistors) | at least 0.05 | dB |  |  |  |  | 0.4606 (10 samples) | met on the schematic |
-| compression_code0: magnitude of the gain change at code 0 from -30 dBm to -14 dBm input (transistors) | at least 0, at most 1 | dB | 0.3747 | 0.3307 | 0.2382 | 0.5644 |  | met on the schematic |
+| compression_code0: magnitude of the gain change at code 0 from -30 dBm to -14 dBm input (transistors) | at least 0, at most 1 | dB | 0.376 | 0.33 | 0.2374 | 0.5637 |  | met on the schematic |
 | iip3_code0: two-tone input third-order intercept at code 0, referred to the power available at the RF port (model) | at least -8 | dBm |  |  |  |  |  | not measured |
 | vbc_transconductor: transconductor base-collector forward bias at the DC operating point with the LO idle, at 1.5 V and 0 C (transistors) | at most 0.45 | V | 0.3564 | 0.3899 | 0.3899 | 0.3308 |  | met on the schematic |
 | vbc_transconductor_mismatch: transconductor base-collector forward bias at the DC operating point with the LO idle, at 1.5 V and 0 C, over mismatch (transistors) | at most 0.45 | V |  |  |  |  | 0.3689 (10 samples) | met on the schematic |
 | vce_enabled: largest collector-emitter voltage of any HBT while enabled, with the RF at -14 dBm and the LO at 0 dBm, at codes 0 and 15 (transistors) | at most 1.5 | V | 1.154 | 1.182 | 1.127 | 1.169 |  | met on the schematic |
-| vce_enable_edge: largest collector-emitter voltage of any HBT from the rising edge of EN until the core has settled, with the LO at 0 dBm and the RF at -14 dBm applied (transistors) | at most 1.5 | V | 1.335 | 1.307 | 1.29 | 1.416 |  | met on the schematic |
-| clamp_disabled: largest magnitude of any HBT's base-emitter voltage, averaged over whole LO periods, while disabled with the LO and RF applied (transistors) | at least 0, at most 0.05 | V | 0.01407 | 0.01582 | 0.01192 | 0.01478 |  | met on the schematic |
+| vce_enable_edge: largest collector-emitter voltage of any HBT from the rising edge of EN until the core has settled, with the LO at 0 dBm and the RF at -14 dBm applied (transistors) | at most 1.5 | V | 1.353 | 1.311 | 1.253 | 1.437 |  | met on the schematic |
+| clamp_disabled: largest magnitude of any HBT's base-emitter voltage, averaged over whole LO periods, while disabled with the LO and RF applied (transistors) | at least 0, at most 0.05 | V | 0.01407 | 0.01581 | 0.01192 | 0.01478 |  | met on the schematic |
 | bias_loop_stability: phase margin of the replica bias loop (transistors) | at least 45 | deg | 77.84 | 79.75 | 85.65 | 72.41 |  | met on the schematic |
-| lo_detector_step: DC step at the test pin when the LO falls from 0 dBm to -6 dBm (transistors) | at least 40 | mV | 100.9 | 97.44 | 85.96 | 114.9 |  | met on the schematic |
+| lo_detector_step: DC step at the test pin when the LO falls from 0 dBm to -6 dBm (transistors) | at least 40 | mV | 100.9 | 97.44 | 85.96 | 115 |  | met on the schematic |
 | power_tt: supply power at code 15 (transistors) | at least 0, at most 35 | mW | 33.16 |  |  |  |  | met on the schematic |
 | model_agreement: largest conversion gain difference between the model and the transistors over the 16 codes (model) | at least 0, at most 1 | dB |  |  |  |  |  | not measured |
 | sweep_function: rising gain steps in the whole circuit's sweep mode, with the sequencer stepping the code (transistors and logic) | at least 15 | steps |  |  |  |  |  | not measured |
@@ -76,7 +77,7 @@ MOS that sit on LO and RF nodes.
 | sequencer_routing: violations left by the detailed router (logic) | at least 0, at most 0 | violations |  |  |  |  |  | not measured |
 | sequencer_drc: markers of the kit's KLayout deck on the routed sequencer (logic) | at least 0, at most 0 | violations |  |  |  |  |  | not measured |
 | nf_ssb_code15: single-sideband noise figure at code 15, an estimate from .noise with the quad held at its crossing point | at most 16 | dB | 17.82 | 19.78 | 20.85 | 15.62 |  | missed on the schematic (stretch) |
-| lo_leakage: LO power at the IF output into 100 ohm | at most -25 | dBm | -92.79 | -98.89 | -98.83 | -84.16 |  | met on the schematic (stretch) |
+| lo_leakage: LO power at the IF output into 100 ohm | at most -25 | dBm | -92.57 | -98.92 | -98.85 | -84.13 |  | met on the schematic (stretch) |
 | lo_leakage_mismatch: LO power at the IF output into 100 ohm, over mismatch | at most -25 | dBm |  |  |  |  | -50.2 (10 samples) | met on the schematic (stretch) |
 | oxide_thin_disabled: largest gate-to-channel voltage of a thin-oxide MOS on an LO or RF node while disabled, with the LO at 0 dBm and the RF at -14 dBm (transistors); 1.65 V is what the kit characterises its thin oxide to | at most 1.65 | V | 1.584 | 1.534 | 1.538 | 1.629 |  | met on the schematic |
 | oxide_thin_enabled: largest gate-to-channel voltage of a thin-oxide MOS on an LO or RF node while enabled, with the LO at 0 dBm and the RF at -14 dBm (transistors) | at most 1.65 | V | 1.023 | 1.042 | 0.9974 | 1.028 |  | met on the schematic |
