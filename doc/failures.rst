@@ -82,7 +82,7 @@ mismatch samples spread the balun's DC drop from 75 to 101 mV. The reference is 
 0.26 um fingers at 250 uA and the tail 52 such fingers, a ratio of 26. The longer tail left too
 little drain voltage at slow_cold, so the balun's base divider was raised to 1.5 and 10 kohm (tail
 at 0.33 V instead of 0.26 V). Over the same samples at slow_cold the drop now spans 84 to 94 mV
-(scratch runs), and at typical process, 1.5 V and 0 C it spans 81 to 87 mV with the supply current
+(scratch runs of the bias bench on the schematic), and at typical process, 1.5 V and 0 C it spans 81 to 87 mV with the supply current
 from 19.6 to 21.3 mA (bias bench, sign-off run of 2026-12-19, with the IF pair already at 4 mA).
 The conversion gain did not tighten with it: over the same 10 seeds of conv at tt, on the
 extracted core of that run, it spans 10.75 to 12.39 dB, with the LO swing at the quad bases from
@@ -96,7 +96,8 @@ When disabled, the clamps on lo, on the detector base and on the transconductor 
 gates at VCC while the LO swung their channels below ground, up to 1.95 V across thin oxide at
 fast_cold. These three are now thick-oxide NMOS (sg13_hv_nmos, 0.3 um by 0.45 um). The off bench
 prints the largest gate-to-channel voltage of the thin-oxide MOS on LO and RF nodes (the quad's
-PMOS clamps, 1.63 V at fast_cold) and of the thick ones (1.97 V against 3.3 V).
+PMOS clamps, 1.63 V at fast_cold) and of the thick ones (1.43 V against 3.3 V), in the clean-clone
+CI run on the core with the four drawn blocks extracted.
 
 HBTs over 1.5 V while the core comes up
 ---------------------------------------
@@ -118,8 +119,10 @@ and figures are in the enable notes below.
 Enable edge, four attempts
 --------------------------
 
-All were scratch runs of the enable bench at fast_cold (1.6 V, 0 C), the worst corner for this
-row, with EN rising at 1 ns (at 0.5 ns in the fourth), and the fourth also at slow_hot.
+All were scratch runs of the enable bench on the core with the drawn blocks extracted, at
+fast_cold (1.6 V, 0 C), the worst corner for this row, with EN rising at 1 ns (at 0.5 ns in the
+fourth), and the fourth also at slow_hot. The clean-clone CI run reads 1.353, 1.311, 1.253 and
+1.437 V at tt, slow_cold, slow_hot and fast_cold.
 
 1. Park at 0.39 V and one foot delay of about 7 ns for every pair: 1.581 V. The park divider was
    switched off with EN, so the parked emitters sagged while the feet were still open, and the
@@ -143,13 +146,15 @@ row, with EN rising at 1 ns (at 0.5 ns in the fourth), and the fourth also at sl
 Transconductor drawn, 2.6 dB lost at slow_hot
 ---------------------------------------------
 
-With only the transconductor extracted, conv at slow_hot fell from 6.6 dB to 4.0 dB. The drawn
+With only the transconductor extracted and the rest as schematics, conv at slow_hot fell from
+6.6 dB to 4.0 dB (scratch runs). The drawn
 base nets carry about 8 fF each that the schematic did not have (the 20 um base run from the MIM
 up to the HBT row, the via stack and the clamp), and the RF match outside the core was tuned to
 the schematic's input. The MIMs were turned so that the base is on the top plate, away from the
 substrate, and the match was tuned again to the drawn core: shunt inductor 85 pH instead of 120 pH,
 lattice balun 200 pH and 15 fF instead of 300 pH and 10 fF. With the IF amplifier's current
-raised from 3 to 4 mA a side, conv at slow_hot reads 7.7 dB on the extracted core (scratch run).
+raised from 3 to 4 mA a side, conv at slow_hot reads 7.74 dB on the core with the four drawn
+blocks extracted (scratch run, and the clean-clone CI run).
 
 Layout slips
 ------------
