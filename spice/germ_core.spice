@@ -19,7 +19,8 @@ xdet vcc gnd lo vbias ifcm sel[1] sel[0] ibdet en test park enf2 enf2b germ_lode
 * leave its top edge 19 um apart and enter the quad's bottom edge 3.5 um apart, about 12 um of metal3
 * each; lop and lon run about 20 um from the balun to the quad's left edge; outp and outn run 20 um
 * up to the loads and on to the shunt array and the IF amplifier; the RF inputs come about 30 um from
-* their pads on top metal; the rest are the first cut's estimates
+* their pads on top metal; gfoot and rfoot about 20 um to the foot switches in germ_bias; the rest
+* are the first cut's estimates
 xwrfp rfp gnd cparasitic C=4f
 xwrfn rfn gnd cparasitic C=4f
 xwlo lo gnd cparasitic C=4f

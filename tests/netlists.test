@@ -33,7 +33,6 @@ proc subcircuits {path} {
         }
         set fields [regexp -all -inline {\S+} $line]
         set nodes {}
-        set cell ""
         foreach field [lrange $fields 1 end] {
             if {[string match *=* $field]} {
                 break
@@ -102,7 +101,7 @@ proc topNets {} {
     foreach line [lines [file join $::root bench large.spice]] {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $fields 0] eq "xdut"} {
-            return [lmap net [lrange $fields 1 end-1] {expr {$net eq "0" ? "0" : $net}}]
+            return [lrange $fields 1 end-1]
         }
     }
     error "bench/large.spice has no xdut line"
