@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := $(basename $(notdir $(wildcard layout/germ_*.tcl)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all netlists layouts pictures cases test conv signoff pending check results clean
+.PHONY: all netlists layouts pictures plots datasheet cases model test conv two_tone signoff pending check results clean
 
 all: netlists layouts
 
@@ -44,20 +44,44 @@ pictures: $(LAYOUTS)
 cases:
 	tclsh tests/cases/gen.tcl
 
-test:
+# behavioural mixer for ngspice, built for a generic CPU so the library runs on any host
+model: build/model/germ_mix.osdi
+
+build/model/germ_mix.osdi: model/germ_mix.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic -o $@ $< > $@.log 2>&1 || { cat $@.log; exit 1; }
+
+# bench device that bounds the time step while the carriers run
+build/bench/step_limit.osdi: bench/step_limit.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic -o $@ $< > $@.log 2>&1 || { cat $@.log; exit 1; }
+
+test: build/model/germ_mix.osdi
 	tclsh tests/all.tcl
 
 # whole-circuit conversion at the typical corner
 conv: netlists
 	signoff sim signoff/germ.toml conv --corner tt
 
-signoff: netlists layouts
+# two-tone intercept of the transistors at code 0 and tt, too long for CI (doc/model.rst)
+two_tone: netlists layouts
+	signoff sim bench/longer.toml two_tone --corner tt --out build/longer
+
+signoff: netlists layouts build/model/germ_mix.osdi build/bench/step_limit.osdi
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 check: netlists layouts test signoff pending
+
+# datasheet plots and tables from the last sign-off run, committed
+plots:
+	@mkdir -p doc/img
+	tclsh doc/plots.tcl build/signoff/germ/spec doc/img
+
+datasheet:
+	tclsh doc/datasheet.tcl build/signoff doc/datasheet.rst "$(RUN)"
 
 # README's results table from the last sign-off run
 results:

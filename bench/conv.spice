@@ -18,6 +18,7 @@ xtest test germ_test_load
 tran 0.5p 4n 0 0.5p
 let supply_mw = -1000*v(vcc)*i(vcc)
 meas tran power_mw avg supply_mw from=3n to=4n
+meas tran if_cm_v avg v(ifp) from=3n to=4n
 linearize
 wrdata conv_if.txt v(ifp,ifn)
 wrdata conv_lo.txt v(xdut.xcore.lop,xdut.xcore.lon)

@@ -5,7 +5,8 @@ The plan was reviewed twice before design work, each time with only the specific
 plan to hand. Each finding below is a failing case worked by hand through the plan. The last
 column names the bench or test that shows the fix, and says plainly where nothing covers it yet.
 The transconductor, the quad, the loads and the shunt array are now drawn, and every bench
-simulates their extracted netlists with the other blocks as schematics.
+simulates their extracted netlists with the other blocks as schematics. The model, the
+sequencer and its flow are built, and the sweep bench runs the whole circuit with the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,8 @@ simulates their extracted netlists with the other blocks as schematics.
      - A model cubic written as x - x^3/(3 X3^2) reads its intercept 6 dB high.
      - high
      - The model uses x - 4 x^3/(3 A^2), whose intercept is exactly A.
-     - not covered yet, because the model is not built
+     - tests/model.test (a model loaded with a known intercept reads it back within 0.1 dB
+       in a two-tone run), and the model bench (iip3_dbm against gm_iip3_dbm)
    * - DR4
      - Two tones 100 MHz apart put their products between the bins of a 1 ns window.
      - medium
@@ -43,7 +45,8 @@ simulates their extracted netlists with the other blocks as schematics.
      - Sixteen codes at 1.5 ns need TCK above its rating and above the period the flow signs off.
      - medium
      - The sweep runs at TCK = 2 ns with the frame shifted in while the LO is off.
-     - not covered yet, because the sweep bench and the flow are not built
+     - sweep (steps and cg_error_db, TCK at 2 ns, 20 ps steps until the LO starts), flow
+       (setup_slack_ns and hold_slack_ns at 2 ns with a 5% derate)
    * - DR6
      - An NMOS clamp with its gate at VCC can't pull the quad bases, which sit near VCC, onto
        their emitters.
@@ -82,14 +85,17 @@ simulates their extracted netlists with the other blocks as schematics.
      - EN must be held low from power-up until VCC is within 1.5 to 1.6 V, for at least 4 TCK
        periods or 10 ns, whichever is longer. The extender drives EN from its own power-good
        signal. The rule goes into the sequencer's description and the datasheet.
-     - not covered yet, because the sequencer is not built (pending row review_power_up_reset)
+     - seq (the reset test starts with every input unknown and counts unknown outputs after EN
+       low, reset_unknowns), and the sweep bench, which holds EN low for its first 10 ns.
+       doc/sequencer.rst and the datasheet give the rule.
    * - R2-2
      - The frame does not state TDI's idle level, the start bit's value or what the parity
        covers, so a UART-style tester and a shift-register design can drop each other's frames.
      - medium
      - TDI idles low, the start bit is 1, and even parity covers mode, sel and the parity bit
        itself, not the start bit.
-     - not covered yet, because the sequencer is not built (pending row review_frame_format)
+     - seq (directed cases for bad parity, a line idling high and UART-style bytes against the
+       testbench's own model), and doc/sequencer.rst, which states what such lines land
 
 The first cut of the core was then read at its netlists, benches and sign-off run, and the
 failing cases below were confirmed with single-corner runs of the schematic at typical. They

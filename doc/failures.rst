@@ -200,3 +200,51 @@ operating point is found. The ratings that do matter are the kit's current limit
 design current and width, the highest is the balun's 2 um loads at 3 mA, 1.5 mA/um or 75% of the
 rsil limit; the IF amplifier's loads and tail run at 1 mA/um, and no rppd or rhigh exceeds
 0.3 mA/um.
+
+Co-simulation of the sequencer
+------------------------------
+
+Three slips were met while bringing the RTL into ngspice through d_cosim, all in `signoff sim`
+runs of the sweep bench and short decks at tt on 2026-12-20.
+
+- A d_cosim model whose sim_args names a file that does not exist made ngspice hang with no
+  error, after warning that the co-simulator had 0 inputs and 0 outputs. The sweep script now
+  compiles the RTL into the run folder and stops if the image is missing before ngspice starts.
+- With SystemVerilog `logic` ports on the module that d_cosim loads, Icarus reported no ports
+  at all, so every output stayed low. The wrapper rtl/germ_seq_cosim.sv declares its two
+  vectors as wires.
+- XSPICE vectors do not take bracketed net names (g[3]), and the deck stopped with "Arrays of
+  arrays not allowed". spice/germ.spice names the bus bits g3 to g0 inside the macro.
+
+The first sweep run at tt read the model 0.69 dB off the transistors at code 0 and within
+0.2 dB elsewhere. The model's card was written as germ_mix(gain0_db=...), and ngspice dropped
+the first parameter after the parenthesis, so code 0 ran at the default 0 dB. The cards now
+list their parameters without parentheses, and the same run's data then agree within 0.29 dB.
+
+Two-tone floor and the model's intercept
+----------------------------------------
+
+The first two-tone runs used -25 and -30 dBm a tone. On the transconductor with its quad
+switched by the LO, the third-order products fell only 7.8 dB from -25 to -30 dBm, so the
+intercept read at -30 dBm was set by a floor of the simulation near -88 dBm at the loads, not by
+the circuit, and the whole core read -5.2 dBm there. At -20 dBm a tone the whole core reads
+-1.8 dBm at tt. The whole-core run and the transconductor run of the model bench now use
+-20 dBm a tone, where the products sit at least 10 dB over the floor (doc/model.rst).
+
+The model's intercept comes from the transconductor with the quad held switched, as planned,
+and reads 3.3 dB higher than the whole core at tt, because the switching quad moves the
+transconductor's collectors at twice the LO. That gap is recorded, not hidden: the model still
+reads above the whole core, and both meet -8 dBm.
+
+A fault that moves the model
+----------------------------
+
+The first slip tried for the model fault was the transconductor's emitter resistors drawn four
+times smaller. It raised the pair's current, because the replica's resistor stayed, and the
+intercept rose by 0.5 dB. Drawn smaller together with the replica's, it fell by only 0.7 dB.
+Deeper base-collector bias, a smaller bias decoupling capacitor and larger base resistors moved
+it by less than 2 dB, a narrower foot switch by 2.4 dB and the pair drawn at Nx = 1 by 2.8 dB.
+The intercept follows the pair's current, so the planted fault draws the replica's reference
+source with one finger where sixteen are meant, which takes it to -11.5 dBm at tt
+(tests/faults/bias_replica_one_finger.patch). These were single runs of the transconductor's
+two-tone deck at tt with -25 dBm a tone (-20 dBm for the last).

@@ -197,3 +197,18 @@ for {set index 0} {$index <= 8000} {incr index} {
     lappend lines [sample $time [expr {(0.1 + 0.1 * $time / 8e-9) * cos(2.0 * $pi * 1e9 * $time)}]]
 }
 write tone_ramp.txt "1 GHz growing from 0.1 V to 0.2 V peak over 0 to 8 ns at 1 ps" $lines
+
+# if tone in sweep mode: 10 mV peak times (code + 1), code k from 2k + 0.2 ns (the logic's delay
+# after its clock edge) to 2k + 2.2 ns, a 20 mV transient at each change, 0 to 32 ns at 5 ps
+set lines {}
+for {set index 0} {$index <= 6400} {incr index} {
+    set time [expr {5e-12 * $index}]
+    set code [expr {max(0, min(15, int(floor(($time - 0.2e-9) / 2e-9))))}]
+    set value [expr {0.01 * ($code + 1) * cos(2.0 * $pi * 1e9 * $time + 0.9)}]
+    set since [expr {$time - 2e-9 * $code - 0.2e-9}]
+    if {$code > 0 && $since < 0.5e-9} {
+        set value [expr {$value + 0.02 * exp(-$since / 0.1e-9)}]
+    }
+    lappend lines [sample $time $value]
+}
+write code_steps.txt "1 GHz at 10 mV peak times (code + 1), code k from 2k + 0.2 ns to 2k + 2.2 ns, a 20 mV transient at each change, 0 to 32 ns at 5 ps" $lines

@@ -1,0 +1,203 @@
+GERM W-band down-conversion mixer
+=================================
+
+GERM is a Gilbert-cell down-conversion mixer macro for IHP SG13G2. It converts a 94 GHz RF signal
+against a 93 GHz LO to a 1 GHz differential IF into 100 ohm, from one 1.5 to 1.6 V supply over
+0 to 85 C. A 4-bit code sets the conversion gain over more than 10 dB while the core current
+stays fixed. One macro forms a receive channel of a network-analyser frequency extender, which
+takes a large reflected wave at low gain and a weak one at high gain.
+
+Design
+------
+
+.. code-block:: text
+
+    RF 50R --[lattice balun + match]--> RFP/RFN --> transconductor (pseudo-differential, Re, replica bias)
+                                                          | emitters of the quad
+    LO 50R --[DC block + L match]--> LO --+--> LO balun --> switching quad (4 x npn13G2)
+                                          |                       | outp/outn
+                                          +--> LO detector        loads to VCC, gain DAC <-- code[3:0]
+                                                    |             IF amplifier --> IFP/IFN into 100R
+                         bias, IF common mode --> test mux <-- sel[1:0] --> TEST
+                                                    |
+                       TCK, TDI, EN, G[3:0] --> test sequencer
+
+The transconductor is a pair of npn13G2 (Nx = 3) with 10 ohm emitter resistors, biased at 2.5 mA
+a side from a replica. Its devices run in moderate saturation, with their base-collector junction
+forward biased by about 0.36 V at typical and 0.39 V at 1.5 V and 0 C, which lets the
+transconductor, the quad and the loads stack within the 1.5 V supply. A MOS stage holds the
+replica's collector at a copy of the quad's base level less one base-emitter voltage, so the
+replica sees the pair's own base-collector bias. The LO balun is a differential pair with 30 ohm
+loads that set the quad's base level about 85 mV under VCC and swing the quad bases by about
+175 mV peak at typical.
+
+The quad's loads are resistors to VCC with LO filter capacitors. The gain DAC places four
+binary-weighted differential shunts across the loads, each split around a PMOS switch. Bit k
+high opens its shunt, so code 15 has no shunt and the highest gain, and the current in the
+core never changes with the code. The IF amplifier is an AC-coupled, emitter-degenerated
+pseudo-differential pair at 4 mA a side whose loads drive the 100 ohm IF load.
+
+The LO detector taps the LO pin ahead of the balun through 10 fF, because the balun limits. It
+is a square-law HBT detector with an unpumped replica for its baseline, buffered onto a 4:1
+CMOS mux. The test sequencer (doc/sequencer.rst) selects what the mux puts on TEST, passes G to
+the DAC, or steps the code on every TCK in sweep mode.
+
+EN low cuts every bias, shunts IREF to GND, shorts every HBT base to its emitter and parks the
+emitter networks near 0.55 V. When EN rises, the replicas and the bias come up first, and the
+pairs' emitter feet close 7 to 11 ns later, the transconductor's first, so no HBT exceeds 1.5 V
+collector-emitter on the way. The sequencer is reset while EN is low.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VCC, GND
+     - supply
+     - 1.5 to 1.6 V for the analog core and the sequencer
+   * - RFP, RFN
+     - input
+     - 94 GHz, from the RF port through the off-core lattice balun and match
+   * - LO
+     - input
+     - 93 GHz, from the LO port through the off-core DC block and match, biased inside
+   * - IFP, IFN
+     - output
+     - 1 GHz differential into 100 ohm
+   * - TEST
+     - output
+     - analog test pin, open in normal mode
+   * - IREF
+     - input
+     - 100 uA reference current, shunted to GND while EN is low
+   * - EN
+     - input
+     - high enables the core, low disables it and resets the sequencer
+   * - G[3:0]
+     - input
+     - gain code, 15 is the highest gain
+   * - TCK, TDI
+     - input
+     - test clock and serial test input of the sequencer
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply VCC
+     - 1.5 to 1.6 V, 1.55 V typical
+   * - Temperature
+     - 0 to 85 C
+   * - LO power at the LO port
+     - 0 dBm at 93 GHz from 50 ohm
+   * - RF power at the RF port
+     - up to -14 dBm at 94 GHz from 50 ohm, for less than 1 dB of compression at code 0
+   * - IREF
+     - 100 uA from a source with at least 1 Mohm and 0.4 to 1.2 V of compliance
+   * - IF load
+     - 100 ohm differential with at most 50 fF a pad
+   * - TEST load
+     - 1 Mohm in parallel with 2 pF
+   * - Logic levels (EN, G, TCK, TDI)
+     - VCC CMOS, driven through at most 200 ohm with 50 ps edges
+   * - TCK
+     - up to 500 MHz
+
+The RF network is an LC lattice balun (200 pH and 15 fF) with an 85 pH shunt inductor across
+RFP and RFN, and the LO network is a 1 pF DC block and a 60 pH series inductor. Every
+characterisation below includes both, with inductor Q of 15 and capacitor Q of 30 at the
+carrier, and 30 fF pads.
+
+Rules
+-----
+
+EN must be held low from power-up until VCC is within 1.5 to 1.6 V, and for at least 10 ns or
+4 TCK periods after that, whichever is longer. A macro whose EN is tied to VCC gets no reset of
+its sequencer, which may then wake in sweep or hold mode and ignore G. After EN rises, the IF
+output is within 0.5 dB of its final level after the start-up time in the table below.
+
+The sequencer is set by a frame on TDI, sampled on the rising edge of TCK: a start bit of 1,
+mode[1:0], sel[1:0] and an even parity bit over mode, sel and itself, most significant bit
+first. TDI idles low. In reset and in normal mode, code = G and TEST is open, so the macro needs
+no clock in normal use.
+
+The IF outputs sit at the common mode given below and must be AC coupled or loaded
+differentially only. IREF must be a current source: the pin sits near 0.6 V while enabled.
+
+Electrical characteristics
+--------------------------
+
+The figures below are the minimum, typical (tt) and maximum over the four sign-off corners (tt
+at 1.55 V and 27 C, slow_cold and slow_hot at 1.5 V with slow devices at 0 and 85 C, fast_cold
+at 1.6 V with fast devices at 0 C) and, where a row has them, over ten fixed-seed mismatch
+samples at tt. "Transistors" means the core with the transconductor, the quad, the loads and the
+gain DAC extracted from their drawn layouts (capacitance only) and the other four blocks as
+transistor-level schematics with estimated wire loads. "Model" means the Verilog-A model with
+parameters from block runs at the same corner. The detector and IREF figures are at the
+conditions named, at every corner.
+
+.. generated characteristics
+
+.. end of generated characteristics
+
+The noise figure is an estimate from .noise with the quad held at its crossing point, because
+ngspice has no periodic noise analysis. It misses the 16 dB that the specification asks of its
+stretch row.
+
+Gain by code
+------------
+
+In sweep mode the sequencer steps the code on every TCK at 2 ns, with the RF at -30 dBm and the
+LO at 0 dBm, and the gain of each code is read over the second nanosecond of its two. The model
+column is the Verilog-A model at the same corner, with its gain per code taken from the IF path's
+AC response and scaled to one whole-circuit conversion at code 15.
+
+.. generated codes
+
+.. end of generated codes
+
+Layout and logic
+----------------
+
+The transconductor, the quad, the loads and the gain DAC are drawn by one Magic script each
+(pictures in doc/img/) and pass the kit's DRC deck and LVS. The sequencer is routed by the kit's
+stock OpenROAD flow with TCK at 2 ns and a 5% derate, at 1.35 V and 125 C (slow) and at 1.65 V
+and -40 C (fast).
+
+.. generated areas
+
+.. end of generated areas
+
+Figures
+-------
+
+Every figure is drawn by doc/plots.tcl from the spec folder of the same sign-off run.
+
+.. figure:: img/gain_code.png
+
+   Conversion gain by code in sweep mode at each corner (transistors, with the model dashed).
+
+.. figure:: img/if_spectrum.png
+
+   IF output at code 15 over the last nanosecond of the conversion run at tt (transistors).
+
+.. figure:: img/gain_input.png
+
+   Gain against available RF power at tt: the model's cubic at codes 0 and 15, and the
+   transistors at -30 and -14 dBm.
+
+.. figure:: img/detector.png
+
+   TEST with the detector selected, as the LO falls from 0 dBm to -6 dBm at 6 ns (transistors).
+
+.. figure:: img/germ_gm.png
+
+   Drawn transconductor: the pair and its replica in one row with dummies.

@@ -22,6 +22,12 @@ less one base-emitter voltage, and the bias bench prints the bias of the pair an
                                                 TEST
 ```
 
+The datasheet, doc/datasheet.rst, gives the pins, the operating rules and the electrical
+characteristics over the corners. A test sequencer (rtl/germ_seq.sv, doc/sequencer.rst) passes
+the gain code or steps it on every TCK in sweep mode and chooses what the test pin shows. A
+Verilog-A model (model/germ_mix.va, doc/model.rst) carries the gain per code and the cubic
+compression for records too long for the transistors.
+
 An eighth leaf, germ_bias, holds the reference mirrors, the MOS stage of the replica loop, the park
 divider and the delay of the pairs' feet. The networks left of rfp/rfn and lo are off the core, in bench/fixture.spice, with inductor
 Q = 15 and capacitor Q = 30 at the carrier.
@@ -94,6 +100,9 @@ repository's root:
 | `make conv` | builds the netlists from the schematics and the drawn layouts and runs the whole-circuit conversion at the typical corner, printing conversion gain, supply power, LO leakage and the LO swing at the quad bases |
 | `make check` | builds the netlists and the layouts, runs the tests (`tclsh tests/all.tcl`), runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run |
 | `make pictures` | redraws the pictures of the drawn blocks in doc/img/ from the built layouts |
+| `make plots` | redraws the datasheet's plots in doc/img/ with gnuplot from the last sign-off run in build/signoff |
+| `make datasheet` | fills the datasheet's tables from the last sign-off run in build/signoff |
+| `make two_tone` | runs the two-tone test on the transistors at code 0 and tt, too long for CI (doc/model.rst records its result) |
 
 The project needs these tools, which it does not build:
 
@@ -105,7 +114,11 @@ The project needs these tools, which it does not build:
 | Magic 8.3 | the drawn blocks, from layout/*.tcl |
 | KLayout | the kit's PCells for the npn13G2, rppd and rhigh that the scripts place (layout/kitcell.py), and the pictures (doc/layout_png.py); signoff also runs the kit's DRC deck with it |
 | netgen | LVS, run by signoff |
-| tclsh 8.6 | the measurements in meas/ and their tests |
+| tclsh 8.6 | the measurements in meas/ and their tests, the command benches and the flow script |
+| OpenVAF | the Verilog-A mixer model and the bench's step limiter, compiled for ngspice |
+| Icarus Verilog 13 | the sequencer's testbench and reset test, and its RTL inside ngspice through d_cosim |
+| OpenROAD-flow-scripts under FLOW_HOME | the sequencer's place and route on the kit's stock flow, with OpenROAD, Yosys and KLayout |
+| gnuplot | the datasheet's plots (make plots only, not CI) |
 | the ihp-sg13g2 kit under PDK_ROOT | devices, models and symbols |
 
 ## Layout of the repository
@@ -115,8 +128,12 @@ The project needs these tools, which it does not build:
 | cells/ | the eight leaf cells as xschem schematics with their symbols (the seven blocks and germ_bias) |
 | layout/ | one Magic script a drawn block, the shared drawing procedures, and the call into the kit's PCells |
 | spice/germ_core.spice | the core: the leaves with estimated wire loads between them |
-| bench/ | the fixture, one ngspice deck a bench, the lists of HBTs and clamps that the device measurements read, and the short benches of the drawn blocks |
-| meas/ | iftone.tcl (IF tones in dBm, settling), loopgain.tcl (phase margin), nfest.tcl (noise-figure estimate), devices.tcl (Vce, mean Vbe, gate oxide voltage), codes.tcl (gain range and step), levels.tcl (detector step and settling) |
+| spice/germ.spice | the macro: the core with the sequencer co-simulated from its RTL |
+| rtl/ | the test sequencer in SystemVerilog and the wrapper that d_cosim loads |
+| model/ | the Verilog-A mixer model |
+| flow/ | the sequencer's flow configuration, constraints, the script that runs the flow and the reader of its reports |
+| bench/ | the fixture, one ngspice deck a bench, the lists of HBTs and clamps that the device measurements read, the short benches of the drawn blocks, the model and sweep benches (model.tcl, sweep.tcl, runs.tcl and their decks), the sequencer's testbench and reset test (seq.tcl), the step limiter of the sweep and the configuration of the runs too long for CI (longer.toml) |
+| meas/ | iftone.tcl (IF tones in dBm, settling), loopgain.tcl (phase margin), nfest.tcl (noise-figure estimate), devices.tcl (Vce, mean Vbe, gate oxide voltage), codes.tcl (gain range and step), levels.tcl (detector step and settling), modelfit.tcl (model gains, gains by code in sweep mode, rising steps and agreement) |
 | signoff/ | the configuration of the whole circuit, one of kind analog a drawn block, the copy of the locked limits and the pending list |
 | tests/ | tcltest tests, their case generator and cases, and the planted faults |
-| doc/ | the design review, the CPU ledger, the drawn blocks and their floorplan, the gain lineup over corners, the sequencer's rules, the design failures and the pictures of the drawn blocks |
+| doc/ | the datasheet, the design review, the CPU ledger, the drawn blocks and their floorplan, the gain lineup over corners, the model, the sequencer, the design failures, the pictures of the drawn blocks and the datasheet's plots, and the scripts that make them |
