@@ -1,26 +1,36 @@
 CPU ledger
 ==========
 
-Every bench runs at four corners, and ifpath, bias and conv also over 10 fixed-seed mismatch
-samples at typical. The planted DAC fault reruns gain_step (the ifpath bench) at every corner. One ngspice
-run is one thread, and signoff runs as many at once as there are cores.
+Every bench of the whole circuit runs at four corners, and ifpath, bias and conv also over 10
+fixed-seed mismatch samples at typical. The model and sweep benches run their own copies of the
+ifpath and conv decks and a two-tone run of the transconductor at each corner before they run
+the model and, for the sweep, the whole circuit with the sequencer. The planted faults rerun
+gain_step (ifpath), iip3_code0 (the model bench) at every corner and the sequencer's testbench
+once. One ngspice run is one thread, and signoff runs as many at once as there are cores.
 
 Rate
 ----
 
-The first whole-core transient, conv at typical (4 ns at a 0.5 ps maximum step, about 12,900 time
-points), took 57 s alone before the LO detector was added, about 14 s per simulated nanosecond.
-With the detector in the core, `signoff sim signoff/germ.toml conv --corner tt` took 90 s alone,
-about 22 s per simulated nanosecond, because the detector's followers and decode add nearly fifty
-MOS devices to every time step.
+With the detector in the core, `signoff sim signoff/germ.toml conv --corner tt` took 90 s alone
+on 2026-12-19, about 22 s per simulated nanosecond. A rerun of the same deck with ngspice's
+statistics on 2026-12-20, beside one other run, took 165 s for 13,069 accepted and 5,551
+rejected time points, 41 s a nanosecond. The KLU solver ran no faster (26.1 s against 26.2 s
+for 1 ns), and a 1 ps maximum step took as long as 0.5 ps, because the truncation error, not
+the maximum step, sets most steps. A looser reltol of 1e-3 cut the time by 40% but moved the
+conversion gain by 0.33 dB, so it is not used.
+
+The sweep bench holds the step to 20 ps while the frame is shifted in with the LO off and to
+0.5 ps from 0.15 ns before the carriers start, through a Verilog-A device that bounds the step
+while its control input is high (bench/step_limit.va). ngspice keeps one maximum step for a
+whole transient, so without it the first 32 ns would run at 0.5 ps too. On a plain RC-diode
+deck the device and a 0.5 ps maximum step gave the same 8,008 time points.
 
 Ledger
 ------
 
-Wall seconds of each run in `signoff run signoff/germ.toml` on 2026-12-19 with the four drawn
-blocks extracted, from its run folders (start of the deck to the end of its log or post command),
-with up to eight runs sharing eight cores. The enable bench then ran 18 ns; it now runs 24 ns,
-about a third longer.
+Wall seconds of each run in the clean-clone CI run of 2026-12-20 at commit 720c765, from its
+run folders (the first file a run writes to the last), with up to eight runs sharing eight
+cores.
 
 .. list-table::
    :header-rows: 1
@@ -30,64 +40,75 @@ about a third longer.
      - Runs
      - Seconds a run
      - Seconds in all
-   * - enable
-     - 18 ns transient
+   * - sweep
+     - ifpath, 4 ns conv, 11 ns transconductor two-tone and the model at 32 ns, then 65 ns of
+       the whole circuit with the sequencer (20 ps steps to 31.85 ns, 0.5 ps after)
      - 4 corners
-     - 627 to 702
-     - 2658
+     - 1980 to 2154, of which the whole circuit 1696 to 1864
+     - 8195
+   * - enable
+     - 24 ns transient
+     - 4 corners
+     - 831 to 923
+     - 3483
    * - conv
      - 4 ns transient
      - 4 corners and 10 samples
-     - 175 to 199 (corners), 125 to 164 (samples)
-     - 2192
-   * - ifpath
-     - 16 operating points and 1 GHz AC points
-     - 4 corners and 10 samples
-     - 22 to 51
-     - 427
+     - 146 to 170 (corners), 132 to 150 (samples)
+     - 2066
    * - large
      - 3 ns and 6 ns transients
      - 4 corners
-     - 401 to 431
-     - 1660
-   * - bias
-     - operating point
-     - 4 corners and 10 samples
-     - 1 to 4
-     - 35
+     - 372 to 408
+     - 1538
    * - det
      - 12 ns transient
      - 4 corners
-     - 343 to 407
-     - 1478
-   * - off
-     - 3 ns transient
+     - 346 to 425
+     - 1514
+   * - model
+     - ifpath, 4 ns conv, 11 ns transconductor two-tone, the model's 10 ns two-tone
      - 4 corners
-     - 92 to 105
-     - 390
-   * - stab
-     - two AC sweeps, 701 points each
-     - 4 corners
-     - 3 to 8
-     - 22
+     - 275 to 307
+     - 1160
    * - noise
      - two .noise points and a 4 ns transient
      - 4 corners
-     - 131 to 167
-     - 597
+     - 155 to 171
+     - 661
+   * - off
+     - 3 ns transient
+     - 4 corners
+     - 89 to 102
+     - 381
+   * - ifpath
+     - 16 operating points and 1 GHz AC points
+     - 4 corners and 10 samples
+     - 17 to 47
+     - 369
+   * - flow
+     - the OpenROAD flow on two cores, timing at two corners, the kit's DRC deck
+     - once
+     - 213
+     - 213
+   * - bias, stab, seq
+     - operating point, two AC sweeps, Icarus
+     - 14, 4 and 1
+     - 0 to 6
+     - 43
 
-That run took 21 min 17 s of wall time and 152 min of CPU time, the fault check (the DAC fault
-rerunning ifpath at every corner) 27 s of it. Each configuration of a drawn block takes 25 to 40 s,
-most of it in the kit's DRC deck.
+The benches took 327 minutes of run time in all. signoff started them in the order of the rows
+that name them, so the sweep, whose rows come late in the locked limits, started 15 minutes in
+and ended 53 minutes in. The three faults then took 7 minutes (the model fault's four model
+benches most of it) and the four configurations of the drawn blocks 45 s.
 
 CI
 --
 
-The clean-clone run of .ci/run on 2026-12-19, with an empty HOME and the enable bench at 24 ns,
-exited 0 after 34 min 57 s of wall time and 177 min of CPU time. For its first 20 minutes an
-earlier CI run that had been stopped only in part still held eight ngspice runs on the same eight
-cores, so that wall time is about 10 minutes longer than the work needs, and the per-run seconds
-of that run (enable 1275 to 1330 s, large 807 to 906 s) are inflated the same way. Its 177 CPU
-minutes put a floor of 22 minutes on eight cores; with the enable bench started first, as
-germ.toml lists it, the estimate for CI alone is 24 to 26 minutes against the 30 allowed, and
-about 90 minutes on 2 cores against the 110 allowed. A run of CI alone has not been timed since.
+The clean-clone run of .ci/run on 2026-12-20 at commit 720c765, with an empty HOME and nothing
+else running, exited 0 after 61 min 48 s of wall time. That misses the 30 minutes that CI aims
+at, and the row ci_time in signoff/pending says so. The sweep bench alone is 137 of the 327
+minutes of run time and its four runs are the longest, so CI cannot end before about 35 minutes
+after they start even with idle cores. On 2 cores the same 350 minutes of run time, faults
+included, would take about three hours at this run's rates, and perhaps a third less at the
+lighter load, against the 110 minutes allowed. Neither 2-core figure was measured.

@@ -24,7 +24,7 @@ Design
 
 The transconductor is a pair of npn13G2 (Nx = 3) with 10 ohm emitter resistors, biased at 2.5 mA
 a side from a replica. Its devices run in moderate saturation, with their base-collector junction
-forward biased by about 0.36 V at typical and 0.39 V at 1.5 V and 0 C, which lets the
+forward biased by 0.33 to 0.39 V at 1.5 V and 0 C over the process corners, which lets the
 transconductor, the quad and the loads stack within the 1.5 V supply. A MOS stage holds the
 replica's collector at a copy of the quad's base level less one base-emitter voltage, so the
 replica sees the pair's own base-collector bias. The LO balun is a differential pair with 30 ohm
@@ -146,6 +146,164 @@ conditions named, at every corner.
 
 .. generated characteristics
 
+.. list-table:: Electrical characteristics, sign-off run of 2026-12-20 at commit 720c765
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Conversion gain
+     - code 15, RF -30 dBm
+     - 7.74
+     - 11.8
+     - 14.3
+     - dB
+     - transistors
+   * - Gain range, code 15 to code 0
+     - IF path AC at 1 GHz, quad held switched
+     - 11.6
+     - 12.8
+     - 13.6
+     - dB
+     - transistors
+   * - Smallest gain step
+     - neighbouring codes
+     - 0.454
+     - 0.469
+     - 0.478
+     - dB
+     - transistors
+   * - Gain compression
+     - code 0, -30 to -14 dBm
+     - 0.237
+     - 0.376
+     - 0.564
+     - dB
+     - transistors
+   * - Input IP3, two tones
+     - code 0, 94.0 and 94.1 GHz
+     - -0.65
+     - 0.766
+     - 2.33
+     - dBm
+     - model
+   * - Model against transistors
+     - largest gain difference over the 16 codes
+     - 0.289
+     - 0.289
+     - 0.337
+     - dB
+     - model and transistors
+   * - Rising steps in sweep mode
+     - TCK 2 ns
+     - 15
+     - 15
+     - 15
+     - 
+     - transistors and logic
+   * - LO leakage at the IF output
+     - code 15, LO 0 dBm
+     - -98.9
+     - -92.6
+     - -50.2
+     - dBm
+     - transistors
+   * - Noise figure, single sideband (estimate)
+     - code 15, quad at its crossing point
+     - 15.6
+     - 17.8
+     - 20.9
+     - dB
+     - transistors, .noise
+   * - Supply power
+     - code 15, enabled
+     - 29.4
+     - 33.2
+     - 36.9
+     - mW
+     - transistors
+   * - Supply current, disabled
+     - LO and RF applied
+     - 24
+     - 32.8
+     - 42.2
+     - uA
+     - transistors
+   * - Start-up time
+     - EN rising to IF within 0.5 dB
+     - 12
+     - 14.4
+     - 16.9
+     - ns
+     - transistors
+   * - IF output common mode
+     - code 15
+     - 0.854
+     - 1.01
+     - 1.13
+     - V
+     - transistors
+   * - IREF pin voltage
+     - 1.5 V, 0 C
+     - 0.578
+     - 0.627
+     - 0.678
+     - V
+     - transistors
+   * - Transconductor base-collector bias
+     - 1.5 V, 0 C, LO idle
+     - 0.331
+     - 0.356
+     - 0.39
+     - V
+     - transistors
+   * - Largest HBT Vce, enabled
+     - RF -14 dBm, codes 0 and 15
+     - 1.13
+     - 1.15
+     - 1.18
+     - V
+     - transistors
+   * - Largest HBT Vce, enable edge
+     - RF -14 dBm, LO 0 dBm
+     - 1.25
+     - 1.35
+     - 1.44
+     - V
+     - transistors
+   * - Largest HBT Vbe, disabled
+     - mean over LO periods
+     - 0.0119
+     - 0.0141
+     - 0.0158
+     - V
+     - transistors
+   * - Bias loop phase margin
+     - replica loop
+     - 72.4
+     - 77.8
+     - 85.7
+     - deg
+     - transistors
+   * - Detector step at TEST
+     - LO 0 dBm to -6 dBm
+     - 86
+     - 101
+     - 115
+     - mV
+     - transistors
+   * - Detector settling at TEST
+     - to 1 mV
+     - 1.23
+     - 1.59
+     - 1.68
+     - ns
+     - transistors
+
 .. end of generated characteristics
 
 The noise figure is an estimate from .noise with the quad held at its crossing point, because
@@ -162,6 +320,112 @@ AC response and scaled to one whole-circuit conversion at code 15.
 
 .. generated codes
 
+.. list-table:: Conversion gain by code in sweep mode (dB), sign-off run of 2026-12-20 at commit 720c765
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - model, tt
+   * - 0
+     - -0.70
+     - -2.00
+     - -3.61
+     - 0.98
+     - -0.99
+   * - 1
+     - -0.33
+     - -1.62
+     - -3.20
+     - 1.34
+     - -0.52
+   * - 2
+     - 0.11
+     - -1.19
+     - -2.76
+     - 1.77
+     - -0.04
+   * - 3
+     - 0.60
+     - -0.71
+     - -2.27
+     - 2.27
+     - 0.49
+   * - 4
+     - 1.12
+     - -0.20
+     - -1.77
+     - 2.80
+     - 1.04
+   * - 5
+     - 1.70
+     - 0.37
+     - -1.20
+     - 3.39
+     - 1.63
+   * - 6
+     - 2.31
+     - 0.96
+     - -0.61
+     - 4.01
+     - 2.26
+   * - 7
+     - 2.99
+     - 1.62
+     - 0.04
+     - 4.71
+     - 2.95
+   * - 8
+     - 3.70
+     - 2.31
+     - 0.71
+     - 5.45
+     - 3.67
+   * - 9
+     - 4.51
+     - 3.09
+     - 1.48
+     - 6.29
+     - 4.48
+   * - 10
+     - 5.38
+     - 3.93
+     - 2.28
+     - 7.19
+     - 5.36
+   * - 11
+     - 6.37
+     - 4.87
+     - 3.19
+     - 8.23
+     - 6.35
+   * - 12
+     - 7.44
+     - 5.89
+     - 4.17
+     - 9.37
+     - 7.44
+   * - 13
+     - 8.70
+     - 7.07
+     - 5.28
+     - 10.72
+     - 8.69
+   * - 14
+     - 10.12
+     - 8.39
+     - 6.50
+     - 12.26
+     - 10.12
+   * - 15
+     - 11.80
+     - 9.92
+     - 7.88
+     - 14.16
+     - 11.81
+
 .. end of generated codes
 
 Layout and logic
@@ -174,12 +438,36 @@ and -40 C (fast).
 
 .. generated areas
 
+.. list-table:: Areas, sign-off run of 2026-12-20 at commit 720c765
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - germ_gm
+     - 2428
+     - drawn layout
+   * - germ_quad
+     - 382
+     - drawn layout
+   * - germ_load
+     - 4981
+     - drawn layout
+   * - germ_dac
+     - 5467
+     - drawn layout
+   * - germ_seq
+     - 3861
+     - routed core area
+
 .. end of generated areas
 
 Figures
 -------
 
-Every figure is drawn by doc/plots.tcl from the spec folder of the same sign-off run.
+The plots are drawn by doc/plots.tcl (make plots) from the spec folder of the sign-off run of
+2026-12-20 at commit 720c765, and the layouts by doc/layout_png.py (make pictures) from the
+layouts that the same commit builds.
 
 .. figure:: img/gain_code.png
 
@@ -192,7 +480,9 @@ Every figure is drawn by doc/plots.tcl from the spec folder of the same sign-off
 .. figure:: img/gain_input.png
 
    Gain against available RF power at tt: the model's cubic at codes 0 and 15, and the
-   transistors at -30 and -14 dBm.
+   transistors at -30 and -14 dBm. At code 15 the IF amplifier compresses first (1.6 dB at
+   -14 dBm), which the model's input cubic does not describe. The specification holds the
+   compression at code 0 only.
 
 .. figure:: img/detector.png
 
@@ -201,3 +491,15 @@ Every figure is drawn by doc/plots.tcl from the spec folder of the same sign-off
 .. figure:: img/germ_gm.png
 
    Drawn transconductor: the pair and its replica in one row with dummies.
+
+.. figure:: img/germ_quad.png
+
+   Drawn quad: four npn13G2 in a 2 x 2 common centroid, emitter pairs on the diagonals.
+
+.. figure:: img/germ_load.png
+
+   Drawn quad loads, the two branches mirrored about the centre line.
+
+.. figure:: img/germ_dac.png
+
+   Drawn gain DAC, the shunt halves mirrored about the centre line.

@@ -232,9 +232,9 @@ the circuit, and the whole core read -5.2 dBm there. At -20 dBm a tone the whole
 -20 dBm a tone, where the products sit at least 10 dB over the floor (doc/model.rst).
 
 The model's intercept comes from the transconductor with the quad held switched, as planned,
-and reads 3.3 dB higher than the whole core at tt, because the switching quad moves the
-transconductor's collectors at twice the LO. That gap is recorded, not hidden: the model still
-reads above the whole core, and both meet -8 dBm.
+and reads 2.6 dB higher than the whole core at tt, because the switching quad moves the
+transconductor's collectors at twice the LO. The gap is recorded in doc/model.rst, and the
+model and the whole core both meet -8 dBm.
 
 A fault that moves the model
 ----------------------------

@@ -60,34 +60,54 @@ read 1.7 dB low.
 Intercept against the transistors
 ---------------------------------
 
-The figures below are from `signoff sim signoff/germ.toml model` and from make two_tone, which
-runs the whole core at code 0 and tt with two tones (bench/two_tone.spice through
-bench/longer.toml, not part of CI), all on the core with the four drawn blocks extracted, on
-2026-12-20.
+The model bench's figures below are from the sign-off run of 2026-12-20 at commit 720c765. The
+others are from single runs at tt on the same day with the same netlists: make two_tone, which
+runs the whole core at code 0 with two tones (bench/two_tone.spice through bench/longer.toml,
+not part of CI), and scratch runs of the transconductor deck. All are on the core with the four
+drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Tones
-     - Intercept at tt
-   * - model bench, model at code 0
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - model bench, model at code 0 (iip3_dbm)
      - A - 30 dB
-     - 1.46 dBm
-   * - transconductor, quad held switched (A of the model)
-     - -25 dBm
-     - 1.47 dBm
+     - 0.77 dBm
+     - 1.37 dBm
+     - 2.33 dBm
+     - -0.65 dBm
+   * - transconductor, quad held switched (gm_iip3_dbm, the model's A)
+     - -20 dBm
+     - 0.78 dBm
+     - 1.39 dBm
+     - 2.34 dBm
+     - -0.64 dBm
    * - transconductor, quad switched by the balun and the LO
      - -20 dBm
      - -0.56 dBm
+     -
+     -
+     -
    * - whole core at code 0
      - -20 dBm
      - -1.79 dBm
+     -
+     -
+     -
    * - whole core at code 0
      - -30 dBm
-     - -5.16 dBm, limited by the simulation's floor
+     - -5.16 dBm, set by the simulation's floor
+     -
+     -
+     -
 
-The model bench gives 2.33 dBm at slow_hot and -0.67 dBm at fast_cold in the same way.
+The transconductor run read 1.24 dBm at -15 dBm a tone and 1.47 dBm at -25 dBm a tone at tt on
+the same day, so its own reading moves by about 0.7 dB with the drive.
 
 The transconductor's intercept barely depends on its emitter resistors: drawn four times
 smaller, with the replica's scaled alike, it moved by 0.7 dB, and a quad base level 0.1 V lower
@@ -95,9 +115,9 @@ smaller, with the replica's scaled alike, it moved by 0.7 dB, and a quad base le
 at a third of the current and by 13 dB at about a tenth, which the planted fault uses.
 
 With the quad switched by the LO instead of held, the transconductor's collectors move at twice
-the LO frequency with the quad's emitters, and its intercept is 2 dB lower. The whole core reads
-another 1.2 dB lower, so the model's intercept is 3.3 dB optimistic against the transistors at
-tt. The transistors still meet the specification's -8 dBm with 6.2 dB to spare, and the record
+the LO frequency with the quad's emitters, and its intercept is lower. The whole core reads
+-1.79 dBm, so the model's intercept is 2.6 dB optimistic against the transistors at tt. The
+transistors still meet the specification's -8 dBm with 6.2 dB to spare, and the record
 above is kept so that the gap is seen. Taking A from a run with the balun and the LO would close
 most of the gap, but that run costs as much time a nanosecond as the whole core (4.8 min alone
 for 13 ns against 1.2 min with the quad held), and the model and sweep benches would run it at

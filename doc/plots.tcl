@@ -56,7 +56,7 @@ proc cut {wave end} {
     list [lrange $times 0 $index] [lrange $values 0 $index]
 }
 
-set style "set terminal pngcairo size 640,400 font 'sans,10'\nset grid\nset key outside right"
+set style "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\nset grid\nset key outside right"
 
 # gain against code, transistors in sweep mode and the model
 set rows {}
@@ -102,7 +102,7 @@ set ylabel 'power into 100 ohm (dBm)'
 set yrange \[-140:0\]
 set key off
 set title 'IF output at code 15, RF -30 dBm at 94 GHz, LO 0 dBm at 93 GHz, tt (transistors)'
-plot '[file join $work if_spectrum.dat]' using 1:2:(-140) with vectors nohead lc rgb 'black'"
+plot '[file join $work if_spectrum.dat]' using 1:(-140):(0):(\$2 + 140) with vectors nohead lc rgb 'black'"
 
 # gain against input power at tt: the model's cubic and the transistor runs
 set model [file join $spec model tt]

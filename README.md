@@ -44,14 +44,17 @@ on the way.
 ## Results
 
 The figures below come from `signoff run signoff/germ.toml`, run by .ci/run in a clean clone on
-2026-12-19 (verdict SIGNOFF OPEN).
+2026-12-20 at commit 720c765 (verdict SIGNOFF PASS, every one of the 27 rows met, the three
+planted faults caught).
 Every figure of a transistor row is from the core with the transconductor, the quad, the quad
 loads and the shunt array extracted from their drawn layouts (capacitance only) and the other
 four blocks as transistor-level schematics with estimated wire loads. signoff calls such a run
-"on the schematic" because some blocks are still schematics. The model and sequencer rows have
-no figure yet. Everything unmet or not built stands in signoff/pending, which CI prints. The
-noise figure is an estimate from .noise (see meas/nfest.tcl) and its row, like LO leakage, is a
-stretch row that gates nothing. The last three rows are the project's own, on the oxide of the
+"on the schematic" because some blocks are still schematics. The model rows come from the
+Verilog-A model with parameters from runs of those netlists at the same corner (doc/model.rst),
+the sweep rows from the whole circuit with the sequencer's RTL co-simulated, and the sequencer
+rows from Icarus and the kit's OpenROAD flow (doc/sequencer.rst). Everything unmet stands in
+signoff/pending, which CI prints. The noise figure is an estimate from .noise (see
+meas/nfest.tcl) and its row, like LO leakage, is a stretch row that gates nothing. The last three rows are the project's own, on the oxide of the
 MOS that sit on LO and RF nodes.
 
 <!-- results -->
@@ -65,7 +68,7 @@ MOS that sit on LO and RF nodes.
 | gain_range_mismatch: gain range over mismatch (transistors) | at least 10 | dB |  |  |  |  | 12.49 (10 samples) | met on the schematic |
 | gain_step_mismatch: smallest gain step over mismatch (transistors) | at least 0.05 | dB |  |  |  |  | 0.4606 (10 samples) | met on the schematic |
 | compression_code0: magnitude of the gain change at code 0 from -30 dBm to -14 dBm input (transistors) | at least 0, at most 1 | dB | 0.376 | 0.33 | 0.2374 | 0.5637 |  | met on the schematic |
-| iip3_code0: two-tone input third-order intercept at code 0, referred to the power available at the RF port (model) | at least -8 | dBm |  |  |  |  |  | not measured |
+| iip3_code0: two-tone input third-order intercept at code 0, referred to the power available at the RF port (model) | at least -8 | dBm | 0.7662 | 1.372 | 2.331 | -0.65 |  | met on the schematic |
 | vbc_transconductor: transconductor base-collector forward bias at the DC operating point with the LO idle, at 1.5 V and 0 C (transistors) | at most 0.45 | V | 0.3564 | 0.3899 | 0.3899 | 0.3308 |  | met on the schematic |
 | vbc_transconductor_mismatch: transconductor base-collector forward bias at the DC operating point with the LO idle, at 1.5 V and 0 C, over mismatch (transistors) | at most 0.45 | V |  |  |  |  | 0.3689 (10 samples) | met on the schematic |
 | vce_enabled: largest collector-emitter voltage of any HBT while enabled, with the RF at -14 dBm and the LO at 0 dBm, at codes 0 and 15 (transistors) | at most 1.5 | V | 1.154 | 1.182 | 1.127 | 1.169 |  | met on the schematic |
@@ -74,14 +77,14 @@ MOS that sit on LO and RF nodes.
 | bias_loop_stability: phase margin of the replica bias loop (transistors) | at least 45 | deg | 77.84 | 79.75 | 85.65 | 72.41 |  | met on the schematic |
 | lo_detector_step: DC step at the test pin when the LO falls from 0 dBm to -6 dBm (transistors) | at least 40 | mV | 100.9 | 97.44 | 85.96 | 115 |  | met on the schematic |
 | power_tt: supply power at code 15 (transistors) | at least 0, at most 35 | mW | 33.16 |  |  |  |  | met on the schematic |
-| model_agreement: largest conversion gain difference between the model and the transistors over the 16 codes (model) | at least 0, at most 1 | dB |  |  |  |  |  | not measured |
-| sweep_function: rising gain steps in the whole circuit's sweep mode, with the sequencer stepping the code (transistors and logic) | at least 15 | steps |  |  |  |  |  | not measured |
-| sequencer_bench: self-checking sequencer bench (logic) | at least 0, at most 0 | failures |  |  |  |  |  | not measured |
-| sequencer_reset: outputs still unknown after reset in Icarus (logic) | at least 0, at most 0 | outputs |  |  |  |  |  | not measured |
-| sequencer_setup: worst setup slack at the slow corner with a 5% derate (logic) | at least 0 | ns |  |  |  |  |  | not measured |
-| sequencer_hold: worst hold slack at the fast corner with a 5% derate (logic) | at least 0 | ns |  |  |  |  |  | not measured |
-| sequencer_routing: violations left by the detailed router (logic) | at least 0, at most 0 | violations |  |  |  |  |  | not measured |
-| sequencer_drc: markers of the kit's KLayout deck on the routed sequencer (logic) | at least 0, at most 0 | violations |  |  |  |  |  | not measured |
+| model_agreement: largest conversion gain difference between the model and the transistors over the 16 codes (model) | at least 0, at most 1 | dB | 0.2891 | 0.3374 | 0.3094 | 0.2898 |  | met on the schematic |
+| sweep_function: rising gain steps in the whole circuit's sweep mode, with the sequencer stepping the code (transistors and logic) | at least 15 | steps | 15 | 15 | 15 | 15 |  | met on the schematic |
+| sequencer_bench: self-checking sequencer bench (logic) | at least 0, at most 0 | failures | 0 |  |  |  |  | met |
+| sequencer_reset: outputs still unknown after reset in Icarus (logic) | at least 0, at most 0 | outputs | 0 |  |  |  |  | met |
+| sequencer_setup: worst setup slack at the slow corner with a 5% derate (logic) | at least 0 | ns | 0.4999 |  |  |  |  | met |
+| sequencer_hold: worst hold slack at the fast corner with a 5% derate (logic) | at least 0 | ns | 0.0619 |  |  |  |  | met |
+| sequencer_routing: violations left by the detailed router (logic) | at least 0, at most 0 | violations | 0 |  |  |  |  | met |
+| sequencer_drc: markers of the kit's KLayout deck on the routed sequencer (logic) | at least 0, at most 0 | violations | 0 |  |  |  |  | met |
 | nf_ssb_code15: single-sideband noise figure at code 15, an estimate from .noise with the quad held at its crossing point | at most 16 | dB | 17.82 | 19.78 | 20.85 | 15.62 |  | missed on the schematic (stretch) |
 | lo_leakage: LO power at the IF output into 100 ohm | at most -25 | dBm | -92.57 | -98.92 | -98.85 | -84.13 |  | met on the schematic (stretch) |
 | lo_leakage_mismatch: LO power at the IF output into 100 ohm, over mismatch | at most -25 | dBm |  |  |  |  | -50.2 (10 samples) | met on the schematic (stretch) |
