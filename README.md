@@ -106,6 +106,7 @@ repository's root:
 | `make plots` | redraws the datasheet's plots in doc/img/ with gnuplot from the last sign-off run in build/signoff |
 | `make datasheet` | fills the datasheet's tables from the last sign-off run in build/signoff |
 | `make two_tone` | runs the two-tone test on the transistors at code 0 and tt, too long for CI (doc/model.rst records its result) |
+| `signoff sim bench/crossed.toml BENCH --corner CORNER` | runs a block's shortest bench at a crossing of process, passives, supply and temperature beyond the sign-off corners, outside CI (doc/corners.rst records the results) |
 
 The project needs these tools, which it does not build:
 
@@ -139,4 +140,4 @@ The project needs these tools, which it does not build:
 | meas/ | iftone.tcl (IF tones in dBm, settling), loopgain.tcl (phase margin), nfest.tcl (noise-figure estimate), devices.tcl (Vce, mean Vbe, gate oxide voltage), codes.tcl (gain range and step), levels.tcl (detector step and settling), modelfit.tcl (model gains, gains by code in sweep mode, rising steps and agreement) |
 | signoff/ | the configuration of the whole circuit, one of kind analog a drawn block, the copy of the locked limits and the pending list |
 | tests/ | tcltest tests, their case generator and cases, and the planted faults |
-| doc/ | the datasheet, the design review, the CPU ledger, the drawn blocks and their floorplan, the gain lineup over corners, the model, the sequencer, the design failures, the pictures of the drawn blocks and the datasheet's plots, and the scripts that make them |
+| doc/ | the datasheet, the design review, the CPU ledger, the drawn blocks and their floorplan, the gain lineup over corners, the crossed corners, the model, the sequencer, the design failures, the pictures of the drawn blocks and the datasheet's plots, and the scripts that make them |
