@@ -144,28 +144,28 @@ test metric-3.9 {missing metrics} -body {
 
 # DRC markers
 test markers-4.1 {the kit's deck finds nothing on the sequencer} -body {
-    flowreport::markers [fixture flow_drc.lyrdb]
+    flowreport::markers [fixture flow_drc.xml]
 } -result 0
 
 test markers-4.2 {the kit's deck on a drawn Metal1 pair: one width and one space marker} -body {
-    flowreport::markers [fixture flow_drc_markers.lyrdb]
+    flowreport::markers [fixture flow_drc_markers.xml]
 } -result 2
 
 test markers-4.3 {three markers in two rules} -body {
-    flowreport::markers [case flow_drc_three.lyrdb]
+    flowreport::markers [case flow_drc_three.xml]
 } -result 3
 
 test markers-4.4 {an empty item list written as one tag} -body {
-    flowreport::markers [case flow_drc_none.lyrdb]
+    flowreport::markers [case flow_drc_none.xml]
 } -result 0
 
 test markers-4.5 {database cut short} -body {
-    flowreport::markers [case flow_drc_cut.lyrdb]
-} -returnCodes error -match glob -result {*flow_drc_cut.lyrdb: not a whole KLayout report database}
+    flowreport::markers [case flow_drc_cut.xml]
+} -returnCodes error -match glob -result {*flow_drc_cut.xml: not a whole KLayout report database}
 
 test markers-4.6 {missing database} -body {
-    flowreport::markers [case flow_missing.lyrdb]
-} -returnCodes error -match glob -result {*cases/flow_missing.lyrdb: no such file}
+    flowreport::markers [case flow_missing.xml]
+} -returnCodes error -match glob -result {*cases/flow_missing.xml: no such file}
 
 test markers-4.7 {a slack report is not a marker database} -body {
     flowreport::markers [fixture flow_slow.rpt]

@@ -104,7 +104,7 @@ repository's root:
 | `make check` | builds the netlists and the layouts, runs the tests (`tclsh tests/all.tcl`), runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs this through .ci/run |
 | `make pictures` | redraws the pictures of the drawn blocks in doc/img/ from the built layouts |
 | `make plots` | redraws the datasheet's plots in doc/img/ with gnuplot from the last sign-off run in build/signoff |
-| `make datasheet` | fills the datasheet's tables from the last sign-off run in build/signoff |
+| `make datasheet RUN="..."` | fills the datasheet's tables from the last sign-off run in build/signoff, naming that run as RUN in their captions |
 | `make two_tone` | runs the two-tone test on the transistors at code 0 and tt, too long for CI (doc/model.rst records its result) |
 | `signoff sim bench/crossed.toml BENCH --corner CORNER` | runs a block's shortest bench at a crossing of process, passives, supply and temperature beyond the sign-off corners, outside CI (doc/corners.rst records the results) |
 
