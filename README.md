@@ -45,7 +45,8 @@ on the way.
 
 The figures below come from `signoff run signoff/germ.toml`, run by .ci/run in a clean clone on
 2026-12-20 at commit 720c765 (verdict SIGNOFF PASS, every one of the 27 rows met, the three
-planted faults caught).
+planted faults of that configuration caught, and the four drawn blocks' configurations each
+SIGNOFF PASS with the quad's layout fault caught).
 Every figure of a transistor row is from the core with the transconductor, the quad, the quad
 loads and the shunt array extracted from their drawn layouts (capacitance only) and the other
 four blocks as transistor-level schematics with estimated wire loads. signoff calls such a run
