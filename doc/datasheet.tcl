@@ -3,6 +3,7 @@
 # RUN names the run in the tables' captions.
 package require Tcl 8.6
 package require json
+source [file join [file dirname [file normalize [info script]]] runlogs.tcl]
 
 lassign $argv signoff datasheet run
 if {$signoff eq "" || $datasheet eq "" || $run eq ""} {
@@ -26,21 +27,13 @@ foreach line [lrange [split [string trim [readText [file join $spec values.csv]]
     dict set rows $name $where $value
 }
 
-# "name = number" lines of every run folder of a bench, by folder name
+# one figure from every run folder of a bench, by folder name
 proc logged {bench name} {
     set values [dict create]
     foreach folder [glob -nocomplain -type d [file join $::spec $bench *]] {
-        foreach log {run.log post.log command.log} {
-            set path [file join $folder $log]
-            if {![file exists $path]} {
-                continue
-            }
-            foreach line [split [readText $path] \n] {
-                if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)} $line -> found value]
-                        && $found eq $name && [string is double -strict $value]} {
-                    dict set values [file tail $folder] $value
-                }
-            }
+        set figures [runlogs::figures $folder]
+        if {[dict exists $figures $name]} {
+            dict set values [file tail $folder] [dict get $figures $name]
         }
     }
     return $values

@@ -1,7 +1,8 @@
 # datasheet plots from the spec folder of a sign-off run, drawn by gnuplot:
 #   tclsh doc/plots.tcl build/signoff/germ/spec doc/img
 package require Tcl 8.6
-source [file join [file dirname [file normalize [info script]]] .. meas iftone.tcl]
+source [file join [file dirname [file normalize [info script]]] .. meas modelfit.tcl]
+source [file join [file dirname [file normalize [info script]]] runlogs.tcl]
 
 lassign $argv spec images
 if {$spec eq "" || $images eq ""} {
@@ -12,27 +13,8 @@ set corners {tt slow_cold slow_hot fast_cold}
 set work [file join [file dirname $spec] plots]
 file mkdir $work $images
 
-# "name = number" lines of a run's logs
-proc figures {folder} {
-    set values [dict create]
-    foreach log {run.log post.log command.log} {
-        set path [file join $folder $log]
-        if {![file exists $path]} {
-            continue
-        }
-        set channel [open $path]
-        foreach line [split [read $channel] \n] {
-            if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)} $line -> name value] && [string is double -strict $value]} {
-                dict set values $name $value
-            }
-        }
-        close $channel
-    }
-    return $values
-}
-
 proc figure {folder name} {
-    set values [figures $folder]
+    set values [runlogs::figures $folder]
     if {![dict exists $values $name]} {
         error "no $name in the logs of $folder"
     }
@@ -47,13 +29,6 @@ proc writeData {path rows} {
 
 proc gnuplot {script} {
     exec gnuplot << $script
-}
-
-# the last sample at or before a time, for windows inside a record
-proc cut {wave end} {
-    lassign $wave times values
-    set index [lsearch -sorted -real -bisect $times [expr {$end + 1e-15}]]
-    list [lrange $times 0 $index] [lrange $values 0 $index]
 }
 
 set style "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\nset grid\nset key outside right"
@@ -119,7 +94,7 @@ set points [list \
     "-30 [iftone::gain [file join $spec large tt large_c0_30.txt] 1e9 -30] code0" \
     "-14 [expr {[iftone::dbm [iftone::amplitude $large 1e9 1e-9]] + 14}] code0" \
     "-30 [iftone::gain [file join $spec conv tt conv_if.txt] 1e9 -30] code15" \
-    "-14 [expr {[iftone::dbm [iftone::amplitude [cut $large 3e-9] 1e9 1e-9]] + 14}] code15"]
+    "-14 [expr {[iftone::dbm [lindex [modelfit::windows $large 1e9 3e-9 0 1 1e-9] 0]] + 14}] code15"]
 writeData [file join $work gain_input_points.dat] $points
 gnuplot "$style
 set output '[file join $images gain_input.png]'
