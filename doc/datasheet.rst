@@ -44,8 +44,14 @@ the DAC, or steps the code on every TCK in sweep mode.
 
 EN low cuts every bias, shunts IREF to GND, shorts every HBT base to its emitter and parks the
 emitter networks near 0.55 V. When EN rises, the replicas and the bias come up first, and the
-pairs' emitter feet close 7 to 11 ns later, the transconductor's first, so no HBT exceeds 1.5 V
+pairs' emitter feet close through RC delays, the transconductor's about 7 ns after EN and the
+IF amplifier's and the detector's 1.5 to 3 ns after it, so no HBT exceeds 1.5 V
 collector-emitter on the way. The sequencer is reset while EN is low.
+
+The bias, drop and swing figures of this section are from the bias and conv benches of the
+sign-off run of 2026-12-20 at commit 720c765, on the core with the four drawn blocks extracted
+(transistors). The delays of the feet are from the schematic runs of the enable notes in
+doc/failures.rst, not from that run.
 
 Pins
 ----

@@ -38,8 +38,8 @@ it with the kit's DRC deck and LVS and holds one row on the block alone, and eve
 whole circuit simulates their extracted netlists (capacitance only) with the other blocks as
 schematics. While disabled, every HBT has its base shorted to its emitter and its emitter network
 parked near 0.55 V. When EN rises, the replicas and the bias come up first and the pairs' emitter
-feet close 7 to 11 ns later, the transconductor's first, so no HBT exceeds 1.5 V collector-emitter
-on the way.
+feet close through RC delays, the transconductor's about 7 ns after EN and the others 1.5 to 3 ns
+after it (doc/failures.rst, enable notes), so no HBT exceeds 1.5 V collector-emitter on the way.
 
 ## Results
 
