@@ -27,56 +27,14 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {enable inverter} 305 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MBD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=gnd}
-T {50 ua reference} 565 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MBOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {cuts the bias when off} 825 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1060 30 0 1 {name=l19 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {1:1 copy} 1085 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPD l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 1320 30 0 1 {name=l21 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1320 -30 0 1 {name=l23 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vcc}
-T {pmos reference} 1345 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 20 250 0 1 {name=l25 sig_type=std_logic lab=pd}
-C {lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 190 0 1 {name=l27 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=vcc}
-T {cuts the pmos mirror when off} 45 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPR l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.64u pd=43.04u}
-C {lab_pin.sym} 280 250 0 1 {name=l29 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 240 220 0 0 {name=l30 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 280 190 0 1 {name=l31 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 280 220 0 1 {name=l32 sig_type=std_logic lab=vcc}
-T {10x, 0.5 ma into the replica} 305 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 520 220 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 540 190 0 1 {name=l33 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 540 190 0 1 {name=l33 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 500 220 0 0 {name=l34 sig_type=std_logic lab=brep}
 C {lab_pin.sym} 540 250 0 1 {name=l35 sig_type=std_logic lab=erep}
 C {lab_pin.sym} 540 220 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {one eighth of a pair device} 565 260 0 0 0.18 0.18 {}
+T {one eighth of a pair device, 0.5 mA in at ib} 565 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 780 220 0 0 {name=RBR w=0.5u l=23.081u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 190 0 0 {name=l37 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 780 190 0 0 {name=l37 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 780 250 0 0 {name=l38 sig_type=std_logic lab=brep}
 T {12k, 8x rb for equal base-current drop} 825 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/rsil.sym} 1040 220 0 0 {name=RER w=1u l=71.4u model=rsil body=gnd spiceprefix=X b=0 m=1}
@@ -85,17 +43,17 @@ C {lab_pin.sym} 1040 250 0 0 {name=l40 sig_type=std_logic lab=irfoot}
 T {504 ohm, 8x (re + 2 rt)} 1085 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=MRZ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1320 190 0 1 {name=l41 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1320 190 0 1 {name=l41 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1280 220 0 0 {name=l42 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1320 250 0 1 {name=l43 sig_type=std_logic lab=park}
 C {lab_pin.sym} 1320 220 0 1 {name=l44 sig_type=std_logic lab=gnd}
 T {parks the bias when off} 1345 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RB1 w=0.5u l=2.647u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 410 0 0 {name=l45 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 0 410 0 0 {name=l45 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 0 470 0 0 {name=l46 sig_type=std_logic lab=bp}
 T {1.5k base bias} 45 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 260 440 0 0 {name=RB2 w=0.5u l=2.647u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 410 0 0 {name=l47 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 260 410 0 0 {name=l47 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 260 470 0 0 {name=l48 sig_type=std_logic lab=bn}
 T {1.5k base bias} 305 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 520 440 0 0 {name=CC1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
