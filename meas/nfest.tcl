@@ -2,10 +2,12 @@ package require Tcl 8.6
 package provide nfest 1.0
 
 # Single-sideband noise figure estimate of the mixer, from two .noise runs and the conversion gain:
-#   F = 2 Ffe + Nback / (G k T),  Ffe = vin^2 / (4 k T Rs),  Nback = vout^2 / Rload
+#   F = 2 Ffe + Nback / (G k T0),  Ffe = 1 + (vin^2 - 4 k T Rs) / (4 k T0 Rs),  Nback = vout^2 / Rload
 # vin is the front end's noise referred to the rf source (quad held switched, at the rf), counted
 # twice because the signal and image bands both reach the if; vout is the output noise at the if
 # with the quad at its crossing point, where its own noise is highest; G is the conversion gain.
+# The source resistor makes its noise at the simulation's temperature T, while noise figure is
+# defined against a source at T0 = 290 K, so the source's own share is taken out at T.
 
 source [file join [file dirname [file normalize [info script]]] iftone.tcl]
 
@@ -47,12 +49,17 @@ proc nfest::terms {path} {
     list [dict get $values front_end_v2_per_hz] [dict get $values back_end_v2_per_hz]
 }
 
-# {nf_db front_end_nf_db back_end_share} for gain in dB, temperature in C
+# {nf_db front_end_nf_db back_end_share} for gain in dB, simulation temperature in C
 proc nfest::figure {front back gainDb temperature {source 50.0} {load 100.0}} {
     variable boltzmann
     set kt [expr {$boltzmann * ($temperature + 273.15)}]
-    set frontFactor [expr {$front / (4.0 * $kt * $source)}]
-    set backTerm [expr {$back / $load / (10.0 ** ($gainDb / 10.0) * $kt)}]
+    set kt0 [expr {$boltzmann * 290.0}]
+    set added [expr {$front - 4.0 * $kt * $source}]
+    if {$added < 0} {
+        error "front-end noise under the source's own at [format %g $temperature] C"
+    }
+    set frontFactor [expr {1.0 + $added / (4.0 * $kt0 * $source)}]
+    set backTerm [expr {$back / $load / (10.0 ** ($gainDb / 10.0) * $kt0)}]
     set factor [expr {2.0 * $frontFactor + $backTerm}]
     list [expr {10.0 * log10($factor)}] [expr {10.0 * log10($frontFactor)}] [expr {$backTerm / $factor}]
 }

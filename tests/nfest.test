@@ -27,6 +27,22 @@ test nfest-1.3 {6 dB more gain shrinks the back-end term fourfold: F = 4 + 2.51}
     lindex [nfest::figure $front $back 16.0 17.0] 0
 } -match dB -result 8.136
 
+test nfest-1.4 {at 85 C the same circuit still reads 10 log 14, referred to 290 K} -body {
+    lassign [nfest::terms [case noise_terms_85c.txt]] front back
+    lindex [nfest::figure $front $back 10.0 85.0] 0
+} -match dB -result 11.461
+
+test nfest-1.5 {at 85 C the front end reads 3.01 dB, not the 2.6 dB of a 358 K reference} -body {
+    lassign [nfest::terms [case noise_terms_85c.txt]] front back
+    lindex [nfest::figure $front $back 10.0 85.0] 1
+} -match dB -result 3.010
+
+test nfest-1.6 {a front-end noise under the 50 ohm source's own at 85 C fails} -body {
+    lassign [nfest::terms [case noise_terms.txt]] front back
+    set front [expr {$front / 2.5}]
+    nfest::figure $front $back 10.0 85.0
+} -returnCodes error -match glob -result {*under the source's own*}
+
 test nfest-2.1 {missing file} -body {
     nfest::terms [case no_such_terms.txt]
 } -returnCodes error -match glob -result "*no_such_terms.txt: no such file"

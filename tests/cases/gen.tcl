@@ -122,12 +122,17 @@ write loop_low.txt "a0 = 0.5, never above 1" [loopRows 0.5 {{pole 1e6 0}}]
 write loop_garbled.txt "a row with four columns on line 4" \
     [lreplace [loopRows 1000 {{pole 1e6 0} {pole 1e9 0}}] 2 2 " 1.0e5 1.0 2.0 3.0"]
 
-# noise terms as the noise bench writes them: front end at noise factor 2 and a back-end term of
-# 10 at 17 C with 10 dB of gain, so F = 2 * 2 + 10 = 14
-set kt [expr {1.380649e-23 * 290.15}]
-set lines [list [format "back_end_v2_per_hz %.6e" [expr {10.0 * 100.0 * 10.0 * $kt}]] \
-    [format "front_end_v2_per_hz %.6e" [expr {4.0 * $kt * 50.0 * 2.0}]]]
-write noise_terms.txt "noise factor 2 in front, back-end term 10 at 17 C and 10 dB of gain" $lines
+# noise terms as the noise bench writes them, with 10 dB of gain: a 50 ohm source at the bench's
+# temperature, a front end that adds that source's noise at 290 K (noise factor 2) and a back end
+# whose term is 10 against 290 K, so F = 2 * 2 + 10 = 14 at any temperature
+proc noiseTerms {celsius} {
+    set kt [expr {1.380649e-23 * ($celsius + 273.15)}]
+    set kt0 [expr {1.380649e-23 * 290.0}]
+    list [format "back_end_v2_per_hz %.6e" [expr {10.0 * 100.0 * 10.0 * $kt0}]] \
+        [format "front_end_v2_per_hz %.6e" [expr {4.0 * 50.0 * ($kt + $kt0)}]]
+}
+write noise_terms.txt "noise factor 2 in front, back-end term 10, 10 dB of gain, source at 17 C" [noiseTerms 17]
+write noise_terms_85c.txt "noise factor 2 in front, back-end term 10, 10 dB of gain, source at 85 C" [noiseTerms 85]
 write noise_terms_garbled.txt "line 3 has no value" {"back_end_v2_per_hz 1.2E-16" "front_end_v2_per_hz"}
 
 # device voltages as the benches write them (wr_singlescale, wr_vecnames), 0 to 2 ns at 10 ps:
@@ -169,6 +174,8 @@ write codes_rising.txt "gain -12 dB at code 0, +0.8 dB a code, 0.3 dB from 7 to 
 write codes_reversed.txt "the same gains listed from code 15 down" [codeRows [lreverse $upward]]
 write codes_dip.txt "code 9 at -6.5 dB, 0.4 dB under code 8" [codeRows $upward {} {9 -6.5}]
 write codes_missing.txt "code 12 left out" [codeRows $upward 12]
+write codes_first.txt "code 1 at -11.8 dB, so the smallest step is the 0.2 dB from code 0 to 1" [codeRows $upward {} {1 -11.8}]
+write codes_last.txt "code 15 at -1.2 dB, so the smallest step is the 0.1 dB from code 14 to 15" [codeRows $upward {} {15 -1.2}]
 
 # test pin stepping down from 0.6 V to 0.52 V at 6 ns with a 0.5 ns time constant, 0 to 12 ns at
 # 10 ps: an 80 mV step that settles to 1 mV in 0.5 ln 80 = 2.19 ns
