@@ -48,8 +48,8 @@ proc subcircuits {path} {
     return $result
 }
 
-# every npn13G2 below an instance, as {instance collector base emitter}
-proc hbts {library prefix cell mapping} {
+# every device of the given models below an instance, as {instance node node node}
+proc leaves {library prefix cell mapping models} {
     set found {}
     lassign [dict get $library $cell] ports instances
     if {[llength $ports] != [llength $mapping]} {
@@ -64,10 +64,10 @@ proc hbts {library prefix cell mapping} {
         set resolved [lmap node $nodes {
             expr {[dict exists $names $node] ? [dict get $names $node] : "$prefix$node"}
         }]
-        if {$child eq "npn13g2"} {
+        if {$child in $models} {
             lappend found [list $prefix$name {*}[lrange $resolved 0 2]]
         } elseif {[dict exists $library $child]} {
-            lappend found {*}[hbts $library $prefix$name. $child $resolved]
+            lappend found {*}[leaves $library $prefix$name. $child $resolved $models]
         }
     }
     return $found
@@ -107,11 +107,54 @@ proc topNets {} {
     error "bench/large.spice has no xdut line"
 }
 
-test hbt-list-1.1 {every npn13G2 of every built cell stands in bench/hbt.txt with its nodes} -body {
-    set found [lsort [hbts [library] xdut. germ_core [topNets]]]
-    set listed [listed [file join $::root bench hbt.txt]]
-    list [llength $found] [lmap device $found {expr {$device in $listed ? [continue] : $device}}] \
+proc hbts {} {
+    lsort [leaves [library] xdut. germ_core [topNets] npn13g2]
+}
+
+# {unlisted stale}: devices found but not listed, and listed but not found
+proc compare {found listed} {
+    list [lmap device $found {expr {$device in $listed ? [continue] : $device}}] \
         [lmap device $listed {expr {$device in $found ? [continue] : $device}}]
+}
+
+# nets that carry the LO or the RF, at the benches' top level
+set loRfNets {
+    lo rfp rfn xdut.xcore.lop xdut.xcore.lon xdut.xcore.emp xdut.xcore.emn
+    xdut.xcore.xgm.b1 xdut.xcore.xgm.b2 xdut.xcore.xgm.e1 xdut.xcore.xgm.e2
+    xdut.xcore.xbal.tail xdut.xcore.xdet.det_base xdut.xcore.xdet.det_emitter
+}
+
+# every MOS of one oxide with its drain, gate or source on an LO or RF net, as {instance d g s}
+proc onLoRf {models} {
+    set found {}
+    foreach device [leaves [library] xdut. germ_core [topNets] $models] {
+        foreach node [lrange $device 1 3] {
+            if {$node in $::loRfNets} {
+                lappend found $device
+                break
+            }
+        }
+    }
+    lsort $found
+}
+
+test hbt-list-1.1 {every npn13G2 of every built cell stands in bench/hbt.txt with its nodes} -body {
+    set found [hbts]
+    list [llength $found] {*}[compare $found [listed [file join $::root bench hbt.txt]]]
 } -result {15 {} {}}
+
+test mos-list-1.1 {every thin-oxide MOS on an LO or RF net stands in bench/clamps_thin.txt} -body {
+    compare [onLoRf {sg13_lv_nmos sg13_lv_pmos}] [listed [file join $::root bench clamps_thin.txt]]
+} -result {{} {}}
+
+test mos-list-1.2 {every thick-oxide MOS on an LO or RF net stands in bench/clamps_thick.txt} -body {
+    compare [onLoRf {sg13_hv_nmos sg13_hv_pmos}] [listed [file join $::root bench clamps_thick.txt]]
+} -result {{} {}}
+
+test mos-list-2.1 {a list that leaves out the balun's thin-oxide clamp is caught} -body {
+    set listed [listed [file join $::root bench clamps_thin.txt]]
+    set listed [lsearch -all -inline -not -glob $listed {xdut.xcore.xbal.xmc2 *}]
+    lindex [compare [onLoRf {sg13_lv_nmos sg13_lv_pmos}] $listed] 0
+} -result {{xdut.xcore.xbal.xmc2 xdut.xcore.xbal.vbb xdut.xcore.xbal.enb xdut.xcore.xbal.tail}}
 
 cleanupTests
