@@ -57,6 +57,14 @@ proc runs::deck {folder name bench {parameters {}} {cells 1}} {
     return $path
 }
 
+# log lines that void a run, as they void a plain deck's run under signoff
+set runs::refused {
+    {^\s*error} {\merror:} {fatal} {simulation\(s\) aborted} {timestep too small}
+    {no such command} {\mignored} {unusual leading characters} {undefined parameter}
+    {can't find model} {unable to open} {could not find include file} {no such file or directory}
+    {too (few|many) parameters for subcircuit} {\mfailed!} {command '[^']*' failed}
+}
+
 # ngspice in batch mode in the run folder; an error line in the log voids the run, because
 # ngspice often exits 0 after one
 proc runs::ngspice {folder deck} {
@@ -74,16 +82,22 @@ proc runs::ngspice {folder deck} {
     set channel [open [file join $folder seconds.txt] a]
     puts $channel [format "%s %.1f" [file tail $deck] [expr {([clock milliseconds] - $started) / 1000.0}]]
     close $channel
+    set text ""
+    if {[file readable $log]} {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+    }
+    variable refused
+    foreach line [split $text \n] {
+        foreach pattern $refused {
+            if {[regexp -nocase $pattern $line]} {
+                error "ngspice reported \"[string trim $line]\" on [file tail $deck], see $log"
+            }
+        }
+    }
     if {$failed} {
         error "ngspice failed on [file tail $deck] ($message), see $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{^\s*Error} {simulation\(s\) aborted} {Timestep too small} {^\s*Fatal}} {
-        if {[regexp -line -nocase $pattern $text line]} {
-            error "ngspice reported \"[string trim $line]\" on [file tail $deck], see $log"
-        }
     }
 }
 
