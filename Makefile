@@ -59,9 +59,9 @@ build/bench/step_limit.osdi: bench/step_limit.va
 test: build/model/germ_mix.osdi
 	tclsh tests/all.tcl
 
-# whole-circuit conversion at the typical corner
-conv: netlists
-	signoff sim signoff/germ.toml conv --corner tt
+# whole-circuit conversion at the typical corner, one run without the mismatch samples
+conv: netlists layouts
+	signoff sim signoff/germ.toml conv --corner tt --samples 0
 
 # two-tone intercept of the transistors at code 0 and tt, too long for CI (doc/model.rst)
 two_tone: netlists layouts

@@ -118,13 +118,5 @@ C {lab_pin.sym} 1280 440 0 0 {name=l58 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1320 470 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1320 440 0 1 {name=l60 sig_type=std_logic lab=gnd}
 T {base clamp} 1345 480 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 630 0 0 {name=l61 sig_type=std_logic lab=lop}
-C {lab_pin.sym} 0 690 0 0 {name=l62 sig_type=std_logic lab=gnd}
-T {wiring to the quad} 45 700 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 260 660 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 260 630 0 0 {name=l63 sig_type=std_logic lab=lon}
-C {lab_pin.sym} 260 690 0 0 {name=l64 sig_type=std_logic lab=gnd}
-T {wiring to the quad} 305 700 0 0 0.18 0.18 {}
 C {ipin.sym} -300 -490 0 0 {name=p108 lab=park}
 C {ipin.sym} -300 -460 0 0 {name=p109 lab=enfb}

@@ -1,7 +1,7 @@
 * GERM macro: the mixer core with the test sequencer, co-simulated from its RTL
 
-* The sequencer runs in Icarus through d_cosim. The compiled RTL (germ_seq.vvp, built by make
-* logic) is looked up in the folder that ngspice runs in.
+* The sequencer runs in Icarus through d_cosim. The compiled RTL (germ_seq.vvp, which
+* bench/sweep.tcl builds in the run folder) is looked up in the folder that ngspice runs in.
 * XSPICE vectors take no bracketed names, so the bus bits are g3 to g0 here
 .subckt germ vcc gnd rfp rfn lo ifp ifn test iref en g3 g2 g1 g0 tck tdi
 xcore vcc gnd rfp rfn lo ifp ifn test iref en code3 code2 code1 code0 sel1 sel0 germ_core

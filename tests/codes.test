@@ -38,6 +38,15 @@ test codes-1.6 {a missing file fails} -body {
     codes::gains [case no_such_codes.txt]
 } -returnCodes error -match glob -result {*no such file}
 
+test codes-1.7 {the smallest step at the bottom, from code 0 to 1} -body {
+    near [codes::steps [codes::gains [case codes_first.txt]]] 0.2
+} -result 1
+
+test codes-1.8 {the smallest step at the top, from code 14 to 15, with the range it leaves} -body {
+    set gains [codes::gains [case codes_last.txt]]
+    list [near [codes::steps $gains] 0.1] [near [codes::range $gains] 10.8]
+} -result {1 1}
+
 test levels-1.1 {the test pin steps by 80 mV} -body {
     set table [devices::readtable [case levels_step.txt]]
     near [levels::step $table test {5e-9 6e-9} {11e-9 12e-9}] 0.08 1e-5
