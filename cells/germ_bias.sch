@@ -29,8 +29,8 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {enable inverter} 305 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MREF l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MREF l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=gnd}
@@ -43,20 +43,20 @@ C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
 T {under 20 mv at 100 ua when off} 825 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MNP l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MNP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {1:1 copy of IREF, 64 um2 for matching} 1085 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREF l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+T {1:1 copy of IREF} 1085 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREF l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 1320 30 0 1 {name=l21 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1320 -30 0 1 {name=l23 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vcc}
-T {100 uA reference, two 8u/1u unit fingers} 1345 40 0 0 0.18 0.18 {}
+T {100 uA reference, two 4u/0.5u unit fingers} 1345 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 20 250 0 1 {name=l25 sig_type=std_logic lab=pref}
@@ -64,36 +64,36 @@ C {lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 190 0 1 {name=l27 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=vcc}
 T {cuts the pmos mirror when off} 45 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPIR l=1u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=26.72p ad=24.32p ps=150.68u pd=134.08u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPIR l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.36p ad=12.16p ps=78.68u pd=70.08u}
 C {lab_pin.sym} 280 250 0 1 {name=l29 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 240 220 0 0 {name=l30 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 280 190 0 1 {name=l31 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 280 220 0 1 {name=l32 sig_type=std_logic lab=vcc}
 T {16 units, 0.8 mA into the replica} 305 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MPBAL l=1u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.8p ad=8.8p ps=50.2u pd=50.2u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MPBAL l=0.5u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.4p ad=4.4p ps=26.2u pd=26.2u}
 C {lab_pin.sym} 540 250 0 1 {name=l33 sig_type=std_logic lab=ibal}
 C {lab_pin.sym} 500 220 0 0 {name=l34 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 540 190 0 1 {name=l35 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 540 220 0 1 {name=l36 sig_type=std_logic lab=vcc}
 T {5 units, 250 uA to the balun} 565 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=MPIF l=1u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=17.6p ad=15.2p ps=100.4u pd=83.8u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=MPIF l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.8p ad=7.6p ps=52.4u pd=43.8u}
 C {lab_pin.sym} 800 250 0 1 {name=l37 sig_type=std_logic lab=ibif}
 C {lab_pin.sym} 760 220 0 0 {name=l38 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 800 190 0 1 {name=l39 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 800 220 0 1 {name=l40 sig_type=std_logic lab=vcc}
 T {10 units, 0.5 mA straight into the IF replica} 825 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MPDET l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MPDET l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1060 250 0 1 {name=l41 sig_type=std_logic lab=ibdet}
 C {lab_pin.sym} 1020 220 0 0 {name=l42 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1060 190 0 1 {name=l43 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1060 220 0 1 {name=l44 sig_type=std_logic lab=vcc}
 T {one unit, 50 uA to the detector} 1085 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=MPG l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=MPG l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1320 250 0 1 {name=l45 sig_type=std_logic lab=gref}
 C {lab_pin.sym} 1280 220 0 0 {name=l46 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1320 190 0 1 {name=l47 sig_type=std_logic lab=vcc}
@@ -131,15 +131,15 @@ C {lab_pin.sym} 500 660 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 540 690 0 1 {name=l75 sig_type=std_logic lab=park}
 C {lab_pin.sym} 540 660 0 1 {name=l76 sig_type=std_logic lab=gnd}
 T {parks the bias line when off} 565 700 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNS l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNS l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 20 1290 0 1 {name=l200 sig_type=std_logic lab=gs}
 C {lab_pin.sym} -20 1320 0 0 {name=l201 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 1350 0 1 {name=l202 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 1320 0 1 {name=l203 sig_type=std_logic lab=gnd}
 T {sinks 100 uA, half through qd} 45 1360 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=MNQ l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=MNQ l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 280 1290 0 1 {name=l204 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 240 1320 0 0 {name=l205 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 280 1350 0 1 {name=l206 sig_type=std_logic lab=gnd}

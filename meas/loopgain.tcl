@@ -9,7 +9,7 @@ package provide loopgain 1.0
 # written as T = (Tv (1 + ix) + ix) / (1 - ix (1 + Tv)), which needs no division by ix.
 
 namespace eval loopgain {
-    namespace export read combine margin main
+    namespace export read combine margin peak main
 }
 
 proc loopgain::IsNumber {text} {
@@ -122,22 +122,45 @@ proc loopgain::margin {gains} {
     return $worst
 }
 
+# largest magnitude over the swept band, for a loop that must stay under 1 everywhere (a
+# self-biased reference's positive feedback): {magnitude frequency}
+proc loopgain::peak {gains} {
+    set best ""
+    foreach row $gains {
+        lassign $row frequency magnitude
+        if {$best eq "" || $magnitude > [lindex $best 0]} {
+            set best [list $magnitude $frequency]
+        }
+    }
+    return $best
+}
+
 proc loopgain::main {arguments} {
+    set mode margin
+    if {[lindex $arguments 0] eq "--peak"} {
+        set mode peak
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] != 1} {
-        puts stderr "usage: tclsh meas/loopgain.tcl FILE (read in \$SIGNOFF_DIR when relative)"
+        puts stderr "usage: tclsh meas/loopgain.tcl ?--peak? FILE (read in \$SIGNOFF_DIR when relative)"
         return 2
     }
     set path [lindex $arguments 0]
     if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
         set path [file join $::env(SIGNOFF_DIR) $path]
     }
-    if {[catch {margin [combine [read $path]]} result]} {
+    if {[catch {$mode [combine [read $path]]} result]} {
         puts stderr "loopgain: $result"
         return 1
     }
-    lassign $result pm frequency
-    puts [format "pm_deg = %.3f" $pm]
-    puts [format "ugf_mhz = %.3f" [expr {$frequency / 1e6}]]
+    lassign $result value frequency
+    if {$mode eq "peak"} {
+        puts [format "peak_db = %.3f" [expr {20.0 * log10($value)}]]
+        puts [format "peak_mhz = %.3f" [expr {$frequency / 1e6}]]
+    } else {
+        puts [format "pm_deg = %.3f" $value]
+        puts [format "ugf_mhz = %.3f" [expr {$frequency / 1e6}]]
+    }
     return 0
 }
 

@@ -39,6 +39,27 @@ test loopgain-2.1 {known loop in ngspice, loading at the break included} -body {
     list [expr {abs($pm - 65.66) <= 0.5}] [expr {abs($frequency / 455.09e6 - 1) <= 0.01}]
 } -result {1 1}
 
+proc peak {name} {
+    loopgain::peak [loopgain::combine [loopgain::read [case $name]]]
+}
+
+# a q = 3 pair peaks at 0.3 * 3 / sqrt(1 - 1/36) = 0.9129 at 1 GHz * sqrt(1 - 1/18) = 0.9718 GHz
+test loopgain-5.1 {a positive-feedback loop's resonance is its largest gain, late in the band} -body {
+    lassign [peak loop_positive.txt] magnitude frequency
+    list [expr {abs($magnitude - 0.9129) <= 0.003}] [expr {abs($frequency / 0.9718e9 - 1) <= 0.012}]
+} -result {1 1}
+
+test loopgain-5.2 {a loop that only falls has its largest gain at the first frequency} -body {
+    lassign [peak loop_low.txt] magnitude frequency
+    list [expr {abs($magnitude - 0.5 / sqrt(1.01)) <= 1e-4}] $frequency
+} -result {1 100000.0}
+
+test loopgain-5.3 {post command prints the peak in dB and fails on a garbled file} -body {
+    set out [exec [info nameofexecutable] $script --peak [case loop_positive.txt]]
+    set code [catch {exec [info nameofexecutable] $script --peak [case loop_garbled.txt]}]
+    list [regexp {peak_db = -0\.(7[6-9]|8[0-2])\d} $out] [regexp {peak_mhz = 9[67]\d\.} $out] $code
+} -result {1 1 1}
+
 test loopgain-3.1 {never above 1} -body {
     pm loop_low.txt
 } -returnCodes error -result "the loop gain is not above 1 at the lowest frequency"

@@ -119,6 +119,8 @@ write loop_peak_late.txt "a0 = 100, pole at 10 MHz, a q = 4 pole pair at 3 GHz t
 write loop_notch_early.txt "a0 = 1000, pole at 1 MHz, a notch at 100 MHz (zero pair q = 20, pole pair q = 0.5), pole at 2 GHz" \
     [loopRows 1000 {{pole 1e6 0} {zero 1e8 20} {pole 1e8 0.5} {pole 2e9 0}}]
 write loop_low.txt "a0 = 0.5, never above 1" [loopRows 0.5 {{pole 1e6 0}}]
+write loop_positive.txt "a0 = -0.3, positive feedback, a q = 3 pole pair at 1 GHz that peaks at 0.913" \
+    [loopRows -0.3 {{pole 1e9 3}}]
 write loop_garbled.txt "a row with four columns on line 4" \
     [lreplace [loopRows 1000 {{pole 1e6 0} {pole 1e9 0}}] 2 2 " 1.0e5 1.0 2.0 3.0"]
 
