@@ -11,9 +11,18 @@ proc levels::step {table node before after} {
     expr {abs([devices::mean $table $node {*}$after] - [devices::mean $table $node {*}$before])}
 }
 
-# time after an edge until the column stays within a tolerance of its mean over a final window
+# time after an edge until the column stays within a tolerance of its mean over a final window;
+# a tolerance written as a percentage is taken of that mean
 proc levels::settle {table node edge final tolerance} {
     set level [devices::mean $table $node {*}$final]
+    if {[regexp {^(.*)%$} $tolerance -> share]} {
+        if {![devices::IsNumber $share]} {
+            error "\"$tolerance\" is not a tolerance"
+        }
+        set tolerance [expr {abs($level) * $share / 100.0}]
+    } elseif {![devices::IsNumber $tolerance]} {
+        error "\"$tolerance\" is not a tolerance"
+    }
     set last $edge
     foreach time [lindex $table 1 0] value [devices::column $table $node] {
         if {$time > $edge && $time <= [lindex $final 1] && abs($value - $level) > $tolerance} {
@@ -23,7 +32,38 @@ proc levels::settle {table node edge final tolerance} {
     expr {$last - $edge}
 }
 
+# settling alone, printed under a name of the bench's choosing
+proc levels::settleMain {arguments} {
+    set usage "usage: tclsh meas/levels.tcl --settle NAME FILE NODE FINAL_FROM FINAL_TO EDGE TOLERANCE\[%\]"
+    if {[llength $arguments] != 7} {
+        puts stderr "levels: $usage"
+        return 2
+    }
+    lassign $arguments name path node from to edge tolerance
+    foreach value [list $from $to $edge [string trimright $tolerance %]] {
+        if {![devices::IsNumber $value]} {
+            puts stderr "levels: \"$value\" is not a number, $usage"
+            return 2
+        }
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) $path]
+    }
+    if {[catch {
+        set table [devices::readtable $path]
+        set value [settle $table $node $edge [list $from $to] $tolerance]
+    } message]} {
+        puts stderr "levels: $path: $message"
+        return 1
+    }
+    puts [format "%s = %.3f" $name [expr {1e9 * $value}]]
+    return 0
+}
+
 proc levels::main {arguments} {
+    if {[lindex $arguments 0] eq "--settle"} {
+        return [settleMain [lrange $arguments 1 end]]
+    }
     set usage "usage: tclsh meas/levels.tcl FILE NODE BEFORE_FROM BEFORE_TO AFTER_FROM AFTER_TO EDGE TOLERANCE"
     if {[llength $arguments] != 8} {
         puts stderr "levels: $usage"

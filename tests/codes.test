@@ -73,4 +73,26 @@ test levels-1.5 {the post command prints both figures and fails on a garbled fil
     list [regexp {step_mv = (79\.99\d|80\.00\d)} $out] [regexp {settle_ns = 2\.19\d} $out] $code
 } -result {1 1 1}
 
+test levels-2.1 {settling alone under a given name, 2.19 ns for 1 mV} -body {
+    set script [file normalize [file join $::here .. meas levels.tcl]]
+    exec [info nameofexecutable] $script --settle start_ns [case levels_step.txt] test 11e-9 12e-9 6e-9 1e-3
+} -match regexp -result {^start_ns = 2\.19\d$}
+
+test levels-2.3 {a tolerance of 1.25% of the final 0.52 V is 6.5 mV: 0.5 ln(80/6.5) = 1.255 ns} -body {
+    set table [devices::readtable [case levels_step.txt]]
+    near [levels::settle $table test 6e-9 {11e-9 12e-9} 1.25%] 1.255e-9 1.1e-11
+} -result 1
+
+test levels-2.4 {a garbled percentage fails} -body {
+    set table [devices::readtable [case levels_step.txt]]
+    levels::settle $table test 6e-9 {11e-9 12e-9} x%
+} -returnCodes error -result {"x%" is not a tolerance}
+
+test levels-2.2 {settling alone fails on a missing file and on a node the file lacks} -body {
+    set script [file normalize [file join $::here .. meas levels.tcl]]
+    set missing [catch {exec [info nameofexecutable] $script --settle start_ns [case no_such_levels.txt] test 11e-9 12e-9 6e-9 1e-3}]
+    set node [catch {exec [info nameofexecutable] $script --settle start_ns [case levels_step.txt] nosuch 11e-9 12e-9 6e-9 1e-3}]
+    list $missing $node
+} -result {1 1}
+
 cleanupTests
