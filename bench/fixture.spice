@@ -75,13 +75,13 @@ xs1 s1_s sel1 germ_drive
 xs0 s0_s sel0 germ_drive
 .ends germ_pins
 
-* rf and lo sources from 50 ohm, at the available powers given in dBm; the lo can drop to plo_late
-* at tlo, which falls on a zero crossing when tlo is a whole number of nanoseconds
-.subckt germ_sources rf lsrc params: prf=-30 plo=0 plo_late=0 tlo=1
+* rf and lo sources from 50 ohm, at the available powers given in dBm; both start at ton and the lo
+* can drop to plo_late at tlo, each on a zero crossing when given in whole nanoseconds
+.subckt germ_sources rf lsrc params: prf=-30 plo=0 plo_late=0 tlo=1 ton=0
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))} alo={2*sqrt(2*50*1e-3*10**(plo/10))}
 .param alo_late={2*sqrt(2*50*1e-3*10**(plo_late/10))}
-vrf rfs 0 dc 0 sin(0 {arf} 94g)
+vrf rfs 0 dc 0 sin(0 {arf} 94g {ton})
 rrf rfs rf 50
-blo los 0 v = (time < {tlo} ? {alo} : {alo_late}) * sin(2 * pi * 93g * time)
+blo los 0 v = (time < {ton} ? 0 : (time < {tlo} ? {alo} : {alo_late})) * sin(2 * pi * 93g * time)
 rlo los lsrc 50
 .ends germ_sources

@@ -8,11 +8,12 @@ xiref iref germ_iref_src
 ven ens 0 {vdd}
 xen ens en germ_drive
 
-* bias and transconductor as the core connects them
-xbias vcc 0 iref en enb vbias crep ibal ibif ibdet park enf enfb gfoot rfoot enf2 enf2b germ_bias
+* reference, bias and transconductor as the core connects them
+xptat vcc 0 en enb pref ptat ptat germ_ptat
+xbias vcc 0 iref en enb vbias crep ibal ibif ibdet park enf enfb gfoot rfoot enf2 enf2b pref germ_bias
 xgm 0 rfp rfn emp emn vbias crep enb gfoot rfoot germ_gm
 rbal ibal 0 1k
-rbif ibif 0 10k
+rbif ibif 0 2k
 rbdet ibdet 0 10k
 
 * quad held switched from the balun's 30 ohm loads near their dc level, into its own loads

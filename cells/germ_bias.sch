@@ -43,13 +43,6 @@ C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
 T {under 20 mv at 100 ua when off} 825 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MNP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
-C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 1060 30 0 1 {name=l19 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {1:1 copy of IREF} 1085 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREF l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 1320 30 0 1 {name=l21 sig_type=std_logic lab=pref}
@@ -64,13 +57,13 @@ C {lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 190 0 1 {name=l27 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=vcc}
 T {cuts the pmos mirror when off} 45 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPIR l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.36p ad=12.16p ps=78.68u pd=70.08u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPIR l=0.5u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.48p ad=10.48p ps=61.24u pd=61.24u}
 C {lab_pin.sym} 280 250 0 1 {name=l29 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 240 220 0 0 {name=l30 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 280 190 0 1 {name=l31 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 280 220 0 1 {name=l32 sig_type=std_logic lab=vcc}
-T {16 units, 0.8 mA into the replica} 305 260 0 0 0.18 0.18 {}
+T {13 units, 0.65 mA into the replica} 305 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MPBAL l=0.5u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.4p ad=4.4p ps=26.2u pd=26.2u}
 C {lab_pin.sym} 540 250 0 1 {name=l33 sig_type=std_logic lab=ibal}
@@ -113,13 +106,13 @@ C {lab_pin.sym} 500 440 0 0 {name=l56 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 540 470 0 1 {name=l57 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 540 440 0 1 {name=l58 sig_type=std_logic lab=gnd}
 T {pulls the gate down when off} 565 480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MCAS l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MCAS l=0.13u w=13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.445p ad=2.47p ps=21.62u pd=14.52u}
 C {lab_pin.sym} 800 410 0 1 {name=l59 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 760 440 0 0 {name=l60 sig_type=std_logic lab=gref}
 C {lab_pin.sym} 800 470 0 1 {name=l61 sig_type=std_logic lab=crep}
 C {lab_pin.sym} 800 440 0 1 {name=l62 sig_type=std_logic lab=gnd}
-T {16x mgd, holds the replica collector} 825 480 0 0 0.18 0.18 {}
+T {13x mgd, holds the replica collector} 825 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 260 660 0 0 {name=CX model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 630 0 0 {name=l71 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 260 690 0 0 {name=l72 sig_type=std_logic lab=gnd}
@@ -298,3 +291,4 @@ C {lab_pin.sym} 280 2450 0 1 {name=l288 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 280 2420 0 1 {name=l289 sig_type=std_logic lab=gnd}
 T {if and detector foot driver} 305 2460 0 0 0.18 0.18 {}
 C {opin.sym} -300 -220 0 0 {name=p117 lab=enf2b}
+C {iopin.sym} -300 -190 0 0 {name=p118 lab=pref}

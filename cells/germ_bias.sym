@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 340 {}
-L 4 80 220 -80 340 {}
-L 4 -80 220 -80 -20 {}
+L 4 80 -20 80 360 {}
+L 4 80 360 -80 360 {}
+L 4 -80 360 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vcc dir=inout}
 L 7 -100 0 -80 0 {}
 T {vcc} -75 -6 0 0 0.15 0.15 {}
@@ -62,5 +62,8 @@ T {enf2} -75 294 0 0 0.15 0.15 {}
 B 5 -102.5 317.5 -97.5 322.5 {name=enf2b dir=out}
 L 7 -100 320 -80 320 {}
 T {enf2b} -75 314 0 0 0.15 0.15 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=pref dir=inout}
+L 7 -100 340 -80 340 {}
+T {pref} -75 334 0 0 0.15 0.15 {}
 T {@symname} -70 -40 0 0 0.2 0.2 {}
-T {@name} -70 345 0 0 0.2 0.2 {}
+T {@name} -70 365 0 0 0.2 0.2 {}

@@ -40,13 +40,13 @@ C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
 T {holds the tail off until the feet are on} 825 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTAIL l=0.26u w=260u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=50.9p ad=49.4p ps=290.36u pd=279.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTAIL l=0.26u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=58.5p ad=57p ps=333.4u pd=322.8u}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {52 fingers of 5u, 26 to 1, long for matching} 1085 40 0 0 0.18 0.18 {}
+T {60 fingers of the mbd unit, 7.5 mA} 1085 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RTOP w=0.5u l=2.647u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 sig_type=std_logic lab=vbbt}

@@ -248,3 +248,53 @@ The intercept follows the pair's current, so the planted fault draws the replica
 source with one finger where sixteen are meant, which takes it to -11.5 dBm at tt
 (tests/faults/bias_replica_one_finger.patch). These were single runs of the transconductor's
 two-tone deck at tt with -25 dBm a tone (-20 dBm for the last).
+
+Bias mirrors enlarged for matching, three attempts
+--------------------------------------------------
+
+Over the 10 conv samples at tt the conversion gain spread from 10.75 to 12.39 dB and the supply
+power from 31.5 to 34.1 mW (clean-clone CI run of 2026-12-20 at commit 720c765). The operating
+points of the same seeds at 1.5 V and 0 C (bias bench, branch currents read from the HBTs) put
+the largest share in the transconductor pair, 4.06 to 5.45 mA, whose replica and pair devices
+each carry the kit's 10% area mismatch per npn13G2 instance, and the next in the IF pair's
+replica, 0.458 to 0.495 mA, fed through four small mirrors. All runs below are `signoff sim`
+runs on the core with the four drawn blocks extracted.
+
+1. PMOS mirror units of 8 um by 1 um instead of 4 um by 0.5 um, the IREF mirrors at 16 um by
+   4 um, and the IF replica fed straight from the bias cell's PMOS reference through ten units.
+   The IF replica current then spread by 0.5% instead of 2.6%, but the enable bench read 1.638 V
+   at fast_cold with the IF not settled by the end of the run. The gate area on the IREF node
+   grew from 14 to 224 um2 and on pref from 50 to 280 um2, so the bias ramped over 10 to 18 ns
+   and the transconductor's foot closed before its bias had arrived, with emp still near VCC.
+2. PMOS units back at 4 um by 0.5 um: 1.632 V, the IREF node still slow.
+3. IREF mirrors back at their first sizes: 1.443 V at fast_cold, the IF settled 12.1 ns after EN.
+   The IF replica is fed from the PMOS reference through one mirror of ten units, which removes
+   the NMOS and PMOS stages of the IF amplifier's own mirror. Over the same 10 seeds the IF
+   replica spans 0.464 to 0.484 mA, the supply current 19.75 to 21.17 mA, and conv at tt gives
+   10.96 to 12.72 dB and 31.65 to 33.77 mW. The transconductor pair still spans 4.06 to 5.45 mA,
+   which no mirror sizing reaches, because its spread comes from the HBTs themselves.
+
+Conversion gain at slow devices with fast passives
+--------------------------------------------------
+
+conv at slow_hot_fast_passives (ss MOS, wcs HBT, bcs resistors and capacitors, 1.5 V, 85 C)
+gave 5.82 dB at code 15 with 142 mV of LO swing at the quad bases, against 11.82 dB and 175 mV at
+tt (`signoff sim` runs on the core with the four drawn blocks extracted). Every current came
+from IREF, so it stayed fixed while gm = I/VT fell with temperature. The attempts below were
+scratch runs of the same conv deck at that corner and at slow_cold, with the mirror widths of
+the bias cell scaled to stand for a current law. A factor k is the current against its value at
+tt, and PTAT over rppd gives k = 1.31 at slow_hot_fast_passives and 0.83 at slow_cold.
+
+1. The transconductor and the IF amplifier at k = 1.31, the balun's tail fixed: 6.71 dB and
+   138 mV. The transconductor alone at 1.31 gave only 6.01 dB, because its larger current loads
+   the quad's bases and takes LO swing away, and the IF amplifier alone gave 6.53 dB.
+2. The balun's tail at k as well: 7.85 dB and 160 mV. At slow_cold, with everything at 0.83,
+   7.96 dB and 136.5 mV, under the 150 mV that the plan asks of the swing. The balun's tail is
+   the strongest lever (alone at 1.31 it gave 7.02 dB), and its current sets the swing.
+3. The same law with the transconductor at 0.8 and the balun's tail at 1.15 of their former
+   currents at tt, which keeps the supply current: 8.35 dB and 177 mV at the hot corner, 8.03 dB
+   and 150 mV at slow_cold, and 12.04 dB at tt. This is the law the bias now follows, with the
+   transconductor's replica at 13 units of 16 and the balun's tail at 60 fingers of 52. With an
+   ideal PTAT source in place of the reference (scratch only), conv read 11.62, 7.89, 8.80,
+   8.53 and 13.60 dB at tt, slow_cold, slow_hot, slow_hot_fast_passives and fast_cold, and
+   at least 156 mV of swing at every corner.

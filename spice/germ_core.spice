@@ -6,7 +6,8 @@ xcore vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] se
 
 * the replica bias loop closes between vbias and vbase, which the stability bench opens
 .subckt germ_core_loop vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] sel[1] sel[0] vbias vbase
-xbias vcc gnd iref en enb vbias crep ibal ibif ibdet park enf enfb gfoot rfoot enf2 enf2b germ_bias
+xptat vcc gnd en enb pref ptat ptat germ_ptat
+xbias vcc gnd iref en enb vbias crep ibal ibif ibdet park enf enfb gfoot rfoot enf2 enf2b pref germ_bias
 xgm gnd rfp rfn emp emn vbase crep enb gfoot rfoot germ_gm
 xbal vcc gnd lo lop lon ibal en park enf2b germ_lobal
 xquad vcc gnd emp emn lop lon outp outn enf germ_quad
