@@ -22,28 +22,34 @@ Design
                                                     |
                        TCK, TDI, EN, G[3:0] --> test sequencer
 
-The transconductor is a pair of npn13G2 (Nx = 3) with 10 ohm emitter resistors, biased at 2.5 mA
-a side from a replica. Its devices run in moderate saturation, with their base-collector junction
-forward biased by 0.33 to 0.39 V at 1.5 V and 0 C over the process corners, which lets the
-transconductor, the quad and the loads stack within the 1.5 V supply. A MOS stage holds the
-replica's collector at a copy of the quad's base level less one base-emitter voltage, so the
-replica sees the pair's own base-collector bias. The LO balun is a differential pair with 30 ohm
-loads that set the quad's base level about 85 mV under VCC and swing the quad bases by about
-175 mV peak at typical.
+The transconductor is a pair of npn13G2 (Nx = 3) with 10 ohm emitter resistors, biased at about
+1.9 mA a side at 27 C from a replica. Its devices run in moderate saturation, with their
+base-collector junction forward biased by 0.32 to 0.37 V at 1.5 V and 0 C over the process
+corners, which lets the transconductor, the quad and the loads stack within the 1.5 V supply. A
+MOS stage holds the replica's collector at a copy of the quad's base level less one
+base-emitter voltage, so the replica sees the pair's own base-collector bias. The LO balun is a
+differential pair with a 7.2 mA tail and 30 ohm loads that set the quad's base level about 110 mV
+under VCC and swing the quad bases by about 200 mV peak at typical.
+
+The currents that set the gain (the transconductor's replica, the balun's tail and the IF
+amplifier's replica) are copies of an on-chip PTAT reference, 100 uA at 27 C over an rppd
+resistor, so they rise with absolute temperature and hold gm = I/VT, at 0.83 to 1.31 times
+their typical value over the process corners (doc/bias.rst). The reference's core runs
+whenever VCC is present and draws about 56 uA. IREF sets the level of the replica's collector.
 
 The quad's loads are resistors to VCC with LO filter capacitors. The gain DAC places four
 binary-weighted differential shunts across the loads, each split around a PMOS switch. Bit k
 high opens its shunt, so code 15 has no shunt and the highest gain, and the current in the
 core never changes with the code. The IF amplifier is an AC-coupled, emitter-degenerated
-pseudo-differential pair at 4 mA a side whose loads drive the 100 ohm IF load.
+pseudo-differential pair at about 3.75 mA a side at 27 C whose loads drive the 100 ohm IF load.
 
 The LO detector taps the LO pin ahead of the balun through 10 fF, because the balun limits. It
 is a square-law HBT detector with an unpumped replica for its baseline, buffered onto a 4:1
 CMOS mux. The test sequencer (doc/sequencer.rst) selects what the mux puts on TEST, passes G to
 the DAC, or steps the code on every TCK in sweep mode.
 
-EN low cuts every bias, shunts IREF to GND, shorts every HBT base to its emitter and parks the
-emitter networks near 0.55 V. When EN rises, the replicas and the bias come up first, and the
+EN low cuts every bias but the PTAT reference's core, shunts IREF to GND, shorts every HBT base
+to its emitter and parks the emitter networks near 0.55 V. When EN rises, the replicas and the bias come up first, and the
 pairs' emitter feet close through RC delays, the transconductor's about 7 ns after EN and the
 IF amplifier's and the detector's 1.5 to 3 ns after it, so no HBT exceeds 1.5 V
 collector-emitter on the way. The sequencer is reset while EN is low.
@@ -79,7 +85,7 @@ Pins
      - analog test pin, open in normal mode
    * - IREF
      - input
-     - 100 uA reference current, shunted to GND while EN is low
+     - 100 uA reference current for the replica collector's level, shunted to GND while EN is low
    * - EN
      - input
      - high enables the core, low disables it and resets the sequencer
@@ -125,8 +131,9 @@ carrier, and 30 fF pads.
 Rules
 -----
 
-EN must be held low from power-up until VCC is within 1.5 to 1.6 V, and for at least 10 ns or
-4 TCK periods after that, whichever is longer. A macro whose EN is tied to VCC gets no reset of
+EN must be held low from power-up until VCC is within 1.5 to 1.6 V, and for at least 2 us
+after that, so the PTAT reference has started. Once EN has fallen it must stay low for at least
+100 ns before it rises again. A macro whose EN is tied to VCC gets no reset of
 its sequencer, which may then wake in sweep or hold mode and ignore G. After EN rises, the IF
 output is within 0.5 dB of its final level after the start-up time in the table below.
 

@@ -11,7 +11,7 @@ if {$signoff eq "" || $datasheet eq "" || $run eq ""} {
     exit 2
 }
 set spec [file join $signoff germ spec]
-set corners {tt slow_cold slow_hot fast_cold}
+set corners {tt slow_cold slow_hot slow_hot_fast_passives fast_cold}
 
 proc readText {path} {
     set channel [open $path]
@@ -78,7 +78,7 @@ proc withSamples {name twin} {
 }
 
 set entries {
-    {"Conversion gain" "code 15, RF -30 dBm" {withSamples cg_code15 ""} dB "transistors"}
+    {"Conversion gain" "code 15, RF -30 dBm" {withSamples cg_code15 cg_code15_mismatch} dB "transistors"}
     {"Gain range, code 15 to code 0" "IF path AC at 1 GHz, quad held switched" {withSamples gain_range gain_range_mismatch} dB "transistors"}
     {"Smallest gain step" "neighbouring codes" {withSamples gain_step gain_step_mismatch} dB "transistors"}
     {"Gain compression" "code 0, -30 to -14 dBm" {row compression_code0} dB "transistors"}
@@ -97,6 +97,9 @@ set entries {
     {"Largest HBT Vce, enable edge" "RF -14 dBm, LO 0 dBm" {row vce_enable_edge} V "transistors"}
     {"Largest HBT Vbe, disabled" "mean over LO periods" {row clamp_disabled} V "transistors"}
     {"Bias loop phase margin" "replica loop" {row bias_loop_stability} deg "transistors"}
+    {"Reference current" "PTAT output, enabled" {logged ptat iout_ua} uA "transistors"}
+    {"Reference start-up" "VCC at 90% to within 1%, EN low" {row ptat_start} ns "transistors"}
+    {"Reference loop gain" "largest over frequency" {row ptat_loop_gain} dB "transistors"}
     {"Detector step at TEST" "LO 0 dBm to -6 dBm" {row lo_detector_step} mV "transistors"}
     {"Detector settling at TEST" "to 1 mV" {logged det settle_ns} ns "transistors"}
 }

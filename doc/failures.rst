@@ -298,3 +298,30 @@ tt, and PTAT over rppd gives k = 1.31 at slow_hot_fast_passives and 0.83 at slow
    ideal PTAT source in place of the reference (scratch only), conv read 11.62, 7.89, 8.80,
    8.53 and 13.60 dB at tt, slow_cold, slow_hot, slow_hot_fast_passives and fast_cold, and
    at least 156 mV of swing at every corner.
+
+With germ_ptat in place, `signoff sim` runs of conv read 11.63, 7.73, 8.70, 8.55 and 13.75 dB at
+tt, slow_cold, slow_hot, slow_hot_fast_passives and fast_cold, with 200, 155, 180, 181 and
+212 mV of LO swing. slow_cold is now the thinnest corner, 1.73 dB over the limit.
+
+PTAT reference, two cuts
+------------------------
+
+The reference needs a sigma under 1% over mismatch. The kit gives every npn13G2 instance a 10%
+area error whatever its Nx, so a delta-Vbe reference with an 8 to 1 ratio would spread by about
+5%, and the reference is built from NMOS in weak inversion over rppd instead. The figures
+below are from scratch ngspice runs of the cell alone at the five corners.
+
+1. The first cut followed EN like every other block. It met its law (within 1.65% of T/R2),
+   its mismatch (0.36% over 10 seeds) and its loop gain (under -9.6 dB), but took 51 to 115 ns
+   after EN to come within 1% of its current. Its weak-inversion gates carry about 12 pF against
+   under 1 mS, and a quarter of the area still took 51 to 69 ns while spreading by 0.64%. The
+   pairs' feet close 7 ns after EN, so the transconductor would have switched on without its
+   bias, which is the case that read 1.64 V in the enable notes above.
+2. The core now runs whenever VCC is present and EN switches only its output, which reaches
+   100 uA within 1% in 0.4 to 0.9 ns. The core settles within 0.78 to 1.07 us of VCC at 90%,
+   so the datasheet keeps EN low for 2 us after power-up, and the enable bench powers the core
+   up before it raises EN. Its standby current is 55.5 uA at tt. On the way, a start-up
+   sense too weak held the loop above its point at 0 C (8% of law error), the charge that the
+   output device draws from its reference when it turns on gave 5 to 20% errors for tens of
+   nanoseconds until a matched device on the output resistor's foot returned it, and with EN low
+   up to 1 uA left iout until a series switch cut it.

@@ -9,7 +9,7 @@ if {$spec eq "" || $images eq ""} {
     puts stderr "usage: tclsh doc/plots.tcl SPEC_FOLDER IMAGE_FOLDER"
     exit 2
 }
-set corners {tt slow_cold slow_hot fast_cold}
+set corners {tt slow_cold slow_hot slow_hot_fast_passives fast_cold}
 set work [file join [file dirname $spec] plots]
 file mkdir $work $images
 
@@ -46,7 +46,7 @@ for {set code 0} {$code < 16} {incr code} {
 writeData [file join $work gain_code.dat] $rows
 set plots {}
 set column 2
-foreach corner $corners colour {black blue red dark-green} {
+foreach corner $corners colour {black blue red orange dark-green} {
     lappend plots "'$work/gain_code.dat' using 1:$column with linespoints lc rgb '$colour' pt 7 ps 0.6 title '$corner'"
     lappend plots "'' using 1:[expr {$column + 1}] with lines lc rgb '$colour' dt 2 notitle"
     incr column 2
@@ -108,7 +108,7 @@ plot '[file join $work gain_input_model.dat]' using 1:3 with lines lc rgb 'blue'
 
 # detector output at the test pin, LO 0 dBm then -6 dBm from 6 ns
 set plots {}
-foreach corner $corners colour {black blue red dark-green} {
+foreach corner $corners colour {black blue red orange dark-green} {
     set path [file join $spec det $corner det_test.txt]
     set rows {}
     set channel [open $path]

@@ -62,7 +62,7 @@ proc show {value} {
     format %.4g $value
 }
 
-set corners {tt slow_cold slow_hot fast_cold}
+set corners {tt slow_cold slow_hot slow_hot_fast_passives fast_cold}
 set table [list "| Row | Limit | Unit | [join $corners { | }] | Mismatch, worst of the samples | Status |" \
     "|---|---|---|[string repeat ---| [llength $corners]]---|---|"]
 foreach row $rows name $names {

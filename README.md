@@ -28,8 +28,11 @@ the gain code or steps it on every TCK in sweep mode and chooses what the test p
 Verilog-A model (model/germ_mix.va, doc/model.rst) carries the gain per code and the cubic
 compression for records too long for the transistors.
 
-An eighth leaf, germ_bias, holds the reference mirrors, the MOS stage of the replica loop, the park
-divider and the delay of the pairs' feet. The networks left of rfp/rfn and lo are off the core, in bench/fixture.spice, with inductor
+Two more leaves bias the core. germ_ptat is a PTAT reference over rppd, whose 100 uA at 27 C the
+transconductor's replica, the balun's tail and the IF amplifier's replica copy, so their gm holds
+over temperature (doc/bias.rst). Its core runs whenever VCC is present and EN switches its
+output. germ_bias holds the PMOS mirrors, the MOS stage of the replica loop, the park divider
+and the delay of the pairs' feet; IREF sets the level of the replica's collector. The networks left of rfp/rfn and lo are off the core, in bench/fixture.spice, with inductor
 Q = 15 and capacitor Q = 30 at the carrier.
 
 The transconductor, the quad, the quad loads and the shunt array are drawn by one Magic script
@@ -130,7 +133,7 @@ The project needs these tools, which it does not build:
 
 | Path | Contents |
 |---|---|
-| cells/ | the eight leaf cells as xschem schematics with their symbols (the seven blocks and germ_bias) |
+| cells/ | the nine leaf cells as xschem schematics with their symbols (the seven blocks, germ_ptat and germ_bias) |
 | layout/ | one Magic script a drawn block, the shared drawing procedures, and the call into the kit's PCells |
 | spice/germ_core.spice | the core: the leaves with estimated wire loads between them |
 | spice/germ.spice | the macro: the core with the sequencer co-simulated from its RTL |
@@ -141,4 +144,4 @@ The project needs these tools, which it does not build:
 | meas/ | iftone.tcl (IF tones in dBm, settling), loopgain.tcl (phase margin), nfest.tcl (noise-figure estimate), devices.tcl (Vce, mean Vbe, gate oxide voltage), codes.tcl (gain range and step), levels.tcl (detector step and settling), modelfit.tcl (model gains, gains by code in sweep mode, rising steps and agreement) |
 | signoff/ | the configuration of the whole circuit, one of kind analog a drawn block, the copy of the locked limits and the pending list |
 | tests/ | tcltest tests, their case generator and cases, and the planted faults |
-| doc/ | the datasheet, the design review, the CPU ledger, the drawn blocks and their floorplan, the gain lineup over corners, the crossed corners, the model, the sequencer, the design failures, the pictures of the drawn blocks and the datasheet's plots, and the scripts that make them |
+| doc/ | the datasheet, the bias law, the design review, the CPU ledger, the drawn blocks and their floorplan, the gain lineup over corners, the crossed corners, the model, the sequencer, the design failures, the pictures of the drawn blocks and the datasheet's plots, and the scripts that make them |
