@@ -60,7 +60,7 @@ test: build/model/germ_mix.osdi
 	tclsh tests/all.tcl
 
 # whole-circuit conversion at the typical corner, one run without the mismatch samples
-conv: netlists layouts
+conv: netlists layouts build/bench/step_limit.osdi
 	signoff sim signoff/germ.toml conv --corner tt --samples 0
 
 # two-tone intercept of the transistors at code 0 and tt, too long for CI (doc/model.rst)
