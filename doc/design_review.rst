@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before design work, each time with only the specification and the
-plan to hand. Each finding below is a failing case worked by hand through the plan. The last
+plan to hand, and again after the macro was built. Each finding below is a failing case worked by hand through the plan. The last
 column names the bench or test that shows the fix, and says plainly where nothing covers it yet.
 The transconductor, the quad, the loads and the shunt array are now drawn, and every bench
 simulates their extracted netlists with the other blocks as schematics. The model, the
@@ -161,3 +161,93 @@ were fixed before the blocks they touch were drawn.
      - The off bench prints supply_off_ua from its transient. The warnings are the model's
        default operating limits reached at solver trial points (failure notes).
      - off (supply_off_ua)
+
+The built macro was read again at its netlists, layout scripts, benches and documents, with
+single-corner runs on the landed project, and the plan was changed and read once more by
+arithmetic. The findings and their fixes are below. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Slow devices with fast passives at 1.5 V and 85 C give 5.82 dB at code 15 and 142 mV of
+       LO swing, because every current came from IREF while gm = I/VT falls with temperature.
+     - high
+     - The transconductor's replica, the balun's tail and the IF amplifier's replica copy a PTAT
+       reference over rppd (germ_ptat), with the transconductor at 0.8 and the balun at 1.15 of
+       their former currents at tt, so the supply current holds. The reference runs while VCC
+       is present because its start-up takes about 1 us.
+     - conv (cg_code15 at the fifth corner, lo_swing_mv), ptat (ptat_mismatch, ptat_current),
+       ptat_loop (ptat_loop_gain), enable (ptat_start), doc/bias.rst and doc/lineup.rst
+   * - D2
+     - Drawn wires carry more current than the kit allows (the transconductor's foot line 8 mA/um
+       of Metal2 from one end).
+     - high
+     - Not repaired here. The wires and resistors of the drawn blocks are sized by current
+       in the work that draws the LO balun.
+     - nothing yet (signoff/pending, current_density)
+   * - D3
+     - Conversion gain and supply power over mismatch had no row, and the IF chain's current
+       passed through four small mirrors.
+     - medium
+     - The IF replica is fed through one mirror of ten units from the PMOS reference. Larger
+       units were tried and undone, because their gate area slowed the bias past the feet. The
+       transconductor pair's own spread comes from its HBTs and remains the largest share.
+     - conv (cg_code15_mismatch, power_tt_mismatch), failure notes (spread before and after)
+   * - D4
+     - The noise-figure estimate took the source's noise at the simulation temperature, 0.9 dB
+       low at 85 C.
+     - medium
+     - The source's own noise is removed at the simulation temperature and the rest referred
+       to 290 K.
+     - tests/nfest.test (10 log 14 at 85 C and at 17 C), noise
+   * - D5
+     - The balun's thin-oxide clamp between vbb and its tail was missing from the MOS list, and
+       no test held the lists to the netlists.
+     - medium
+     - The clamp and the balun's tail device are listed, and the netlist test walks every MOS
+       below the core and fails on one with a terminal on an LO or RF net that is not listed.
+     - tests/netlists.test (mos-list cases, and a list without the clamp is caught)
+   * - D6
+     - The command benches' inner runs refused only four kinds of log line, so a deck with an
+       undefined parameter or a dropped line ran on.
+     - medium
+     - runs::ngspice refuses every kind of line that voids a plain deck, also when ngspice
+       exits 0.
+     - tests/runs.test (a deck for each kind, and a clean deck that passes)
+   * - D7
+     - `make conv` stopped on a fresh clone with no layouts, and ran the mismatch samples.
+     - medium
+     - The target builds the layouts and passes --samples 0.
+     - `make conv` on a fresh clone with an empty HOME (README)
+   * - D8
+     - The lop and lon wire load was counted twice, two comments were false, the code tests
+       never put the smallest step at either end, and the CI time row miscounted the sweep.
+     - low
+     - The balun schematic lost its copy of the load, the comments say what happens, codes
+       tests 1.7 and 1.8 put the smallest step at 0 to 1 and 14 to 15, and the row was rewritten.
+     - tests/codes.test, signoff/pending
+   * - E1
+     - A 1/R bias law keeps 0.98 of the current at the fifth corner and takes slow_hot to about
+       4.7 dB.
+     - high
+     - PTAT over rppd, tabulated with each current's I R product at the five corners. The
+       swing at slow_cold was kept by raising the balun's tail at tt.
+     - doc/bias.rst, conv (cg_code15 and lo_swing_mv at all five corners)
+   * - E2
+     - The plan budgeted 17 mA against 21.4 mA built, with 0.9 mW of margin on the worst sample.
+     - high
+     - The budget is restated from the built figures, the IF chain's mirrors were shortened
+       first, and the reference has its own budget (160 uA at tt) and a sigma under 1%.
+     - power_tt, power_tt_mismatch, ptat_current, ptat_mismatch
+   * - E3
+     - Resistor contacts carry more than 0.3 mA each (the balun loads 3.25 mA through 6).
+     - medium
+     - Not repaired here; sized with the drawn wires in the work that draws the balun.
+     - nothing yet (signoff/pending, current_density)
