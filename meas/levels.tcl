@@ -32,63 +32,55 @@ proc levels::settle {table node edge final tolerance} {
     expr {$last - $edge}
 }
 
-# settling alone, printed under a name of the bench's choosing
-proc levels::settleMain {arguments} {
-    set usage "usage: tclsh meas/levels.tcl --settle NAME FILE NODE FINAL_FROM FINAL_TO EDGE TOLERANCE\[%\]"
-    if {[llength $arguments] != 7} {
-        puts stderr "levels: $usage"
-        return 2
-    }
-    lassign $arguments name path node from to edge tolerance
-    foreach value [list $from $to $edge [string trimright $tolerance %]] {
-        if {![devices::IsNumber $value]} {
-            puts stderr "levels: \"$value\" is not a number, $usage"
-            return 2
-        }
-    }
-    if {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) $path]
-    }
-    if {[catch {
-        set table [devices::readtable $path]
-        set value [settle $table $node $edge [list $from $to] $tolerance]
-    } message]} {
-        puts stderr "levels: $path: $message"
-        return 1
-    }
-    puts [format "%s = %.3f" $name [expr {1e9 * $value}]]
-    return 0
-}
-
+# the step and the settling after it, or with --settle NAME the settling alone under that name
 proc levels::main {arguments} {
+    set name ""
     if {[lindex $arguments 0] eq "--settle"} {
-        return [settleMain [lrange $arguments 1 end]]
+        set arguments [lassign [lrange $arguments 1 end] name]
+        set usage "usage: tclsh meas/levels.tcl --settle NAME FILE NODE FINAL_FROM FINAL_TO EDGE TOLERANCE\[%\]"
+        set count 6
+    } else {
+        set usage "usage: tclsh meas/levels.tcl FILE NODE BEFORE_FROM BEFORE_TO AFTER_FROM AFTER_TO EDGE TOLERANCE"
+        set count 8
     }
-    set usage "usage: tclsh meas/levels.tcl FILE NODE BEFORE_FROM BEFORE_TO AFTER_FROM AFTER_TO EDGE TOLERANCE"
-    if {[llength $arguments] != 8} {
+    if {[llength $arguments] != $count || ($count == 6 && $name eq "")} {
         puts stderr "levels: $usage"
         return 2
     }
-    lassign $arguments path node from1 to1 from2 to2 edge tolerance
-    foreach value [lrange $arguments 2 end] {
+    set numbers [lrange $arguments 2 end]
+    if {$name ne ""} {
+        lset numbers end [string trimright [lindex $numbers end] %]
+    }
+    foreach value $numbers {
         if {![devices::IsNumber $value]} {
             puts stderr "levels: \"$value\" is not a number, $usage"
             return 2
         }
     }
+    set path [lindex $arguments 0]
+    set node [lindex $arguments 1]
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set path [file join $::env(SIGNOFF_DIR) $path]
     }
     if {[catch {
         set table [devices::readtable $path]
-        set stepValue [step $table $node [list $from1 $to1] [list $from2 $to2]]
-        set settleValue [settle $table $node $edge [list $from2 $to2] $tolerance]
+        if {$name eq ""} {
+            lassign [lrange $arguments 2 end] from1 to1 from2 to2 edge tolerance
+            set stepValue [step $table $node [list $from1 $to1] [list $from2 $to2]]
+            set settleValue [settle $table $node $edge [list $from2 $to2] $tolerance]
+        } else {
+            lassign [lrange $arguments 2 end] from to edge tolerance
+            set settleValue [settle $table $node $edge [list $from $to] $tolerance]
+        }
     } message]} {
         puts stderr "levels: $path: $message"
         return 1
     }
-    puts [format "step_mv = %.3f" [expr {1000.0 * $stepValue}]]
-    puts [format "settle_ns = %.3f" [expr {1e9 * $settleValue}]]
+    if {$name eq ""} {
+        puts [format "step_mv = %.3f" [expr {1000.0 * $stepValue}]]
+        set name settle_ns
+    }
+    puts [format "%s = %.3f" $name [expr {1e9 * $settleValue}]]
     return 0
 }
 
