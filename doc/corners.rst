@@ -1,8 +1,13 @@
 Crossed corners
 ===============
 
-The four sign-off corners put slow devices with slow passives and fast with fast, at the low
-supply when slow and the high supply when fast. The specification's ranges also allow the
+These runs record the macro before its gain-setting currents followed the PTAT reference, and
+they were not repeated after it. Slow devices with fast passives at 1.5 V and 85 C, which these
+crossings did not try, read 5.82 dB at code 15 and became the fifth sign-off corner,
+slow_hot_fast_passives. The rest of this page is the record as it was run.
+
+The four sign-off corners of that time put slow devices with slow passives and fast with fast,
+at the low supply when slow and the high supply when fast. The specification's ranges also allow the
 crossings below, so each block's shortest bench was run once at each of them, outside CI, with
 `signoff sim bench/crossed.toml BENCH --corner CORNER` on 2026-12-20 at commit 1ccfaac, on the
 core with the four drawn blocks extracted. The bias bench ran at the crossing's own supply and
@@ -148,4 +153,4 @@ each crossing as well, because the balun's drop and swing move the quad's switch
 The lowest gain, 8.16 dB, is with slow devices and fast passives, where the balun's loads are
 at their lowest and its swing falls to 142 mV, under the 150 mV that the plan aimed at. That is
 still 2.2 dB over the specification's 6 dB and above the 7.74 dB of slow_hot at 1.5 V. None of
-these crossings is a sign-off corner, and the locked corners stay as they are.
+these crossings is a sign-off corner.

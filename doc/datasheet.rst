@@ -148,8 +148,9 @@ differentially only. IREF must be a current source: the pin sits near 0.6 V whil
 Electrical characteristics
 --------------------------
 
-The figures below are the minimum, typical (tt) and maximum over the four sign-off corners (tt
-at 1.55 V and 27 C, slow_cold and slow_hot at 1.5 V with slow devices at 0 and 85 C, fast_cold
+The figures below are the minimum, typical (tt) and maximum over the five sign-off corners (tt
+at 1.55 V and 27 C, slow_cold and slow_hot at 1.5 V with slow devices and passives at 0 and
+85 C, slow_hot_fast_passives at 1.5 V and 85 C with slow devices and fast passives, fast_cold
 at 1.6 V with fast devices at 0 C) and, where a row has them, over ten fixed-seed mismatch
 samples at tt. "Transistors" means the core with the transconductor, the quad, the loads and the
 gain DAC extracted from their drawn layouts (capacitance only) and the other four blocks as
