@@ -3,6 +3,7 @@
 # RUN names the run in the tables' captions.
 package require Tcl 8.6
 package require json
+package require csv
 source [file join [file dirname [file normalize [info script]]] runlogs.tcl]
 
 lassign $argv signoff datasheet run
@@ -23,7 +24,7 @@ proc readText {path} {
 # row values by name, then by corner or sample
 set rows [dict create]
 foreach line [lrange [split [string trim [readText [file join $spec values.csv]]] \n] 1 end] {
-    lassign [split $line ,] name where value
+    lassign [csv::split $line] name where value
     dict set rows $name $where $value
 }
 

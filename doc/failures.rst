@@ -186,6 +186,11 @@ recomputed from the windows' own readings. Two scratch runs were lost to vector 
 line is xdut.vbias, a port of the core, not xdut.xcore.vbias, and the balun's reference is the
 core net ibal.
 
+The README's results table and the datasheet's tables stopped on the run of e09b199, because
+their scripts split signoff's values.csv at every comma, and the ptat_mismatch row's place is a
+quoted field with a comma in it ("tt, sigma/mean of 10 samples"). Both scripts now read the file
+as CSV, and the README shows that statistic in its mismatch column.
+
 Resistor model warnings
 -----------------------
 
@@ -273,6 +278,11 @@ runs on the core with the four drawn blocks extracted.
    replica spans 0.464 to 0.484 mA, the supply current 19.75 to 21.17 mA, and conv at tt gives
    10.96 to 12.72 dB and 31.65 to 33.77 mW. The transconductor pair still spans 4.06 to 5.45 mA,
    which no mirror sizing reaches, because its spread comes from the HBTs themselves.
+
+With the PTAT reference behind the mirrors, the clean-clone CI run of 2026-12-20 at commit
+e09b199 gives 10.29 to 11.98 dB and 30.72 to 33.29 mW over the same 10 seeds, so the
+reference's own error (sigma 0.36% of its output in the same run) left the spread of the gain
+about as wide and moved it down with the typical gain, which is 11.63 dB there.
 
 Conversion gain at slow devices with fast passives
 --------------------------------------------------

@@ -2,6 +2,7 @@
 #   tclsh doc/results.tcl build/signoff/germ/spec README.md signoff/germ.limits.toml signoff/germ.toml
 # The configurations are given in the order of their rows in table.md: the included limits first.
 package require Tcl 8.6
+package require csv
 source [file join [file dirname [file normalize [info script]]] .. meas iftone.tcl]
 
 set configurations [lassign $argv folder readme]
@@ -45,9 +46,13 @@ if {[llength $names] != [llength $rows]} {
 # values by row name and place
 set values [dict create]
 foreach line [lrange [readLines [file join $folder values.csv]] 1 end] {
-    lassign [split $line ,] name where value unit netlist
-    set place [expr {[string match "*sample*" $where] ? "mismatch $where" : [lindex $where 0]}]
-    dict set values $name $place $value
+    lassign [csv::split $line] name where value unit netlist
+    if {[regexp {^\S+, (.* of \d+ samples)$} $where -> statistic]} {
+        dict set values $name statistic [list $statistic $value]
+    } else {
+        set place [expr {[string match "*sample*" $where] ? "mismatch $where" : [lindex $where 0]}]
+        dict set values $name $place $value
+    }
     dict set values $name netlist $netlist
 }
 
@@ -82,7 +87,10 @@ foreach row $rows name $names {
         set cells [lrepeat [llength $corners] ""]
     }
     set mismatch ""
-    if {[dict size $samples]} {
+    if {[dict exists $values $name statistic]} {
+        lassign [dict get $values $name statistic] statistic value
+        set mismatch "[show $value] ($statistic)"
+    } elseif {[dict size $samples]} {
         lassign [iftone::worst $samples [sense $limit]] where value
         set mismatch "[show $value] ([dict size $samples] samples)"
     }
