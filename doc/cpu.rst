@@ -1,12 +1,13 @@
 CPU ledger
 ==========
 
-Every bench of the whole circuit runs at four corners, and ifpath, bias and conv also over 10
+Every bench of the whole circuit runs at five corners, and ifpath, bias and conv also over 10
 fixed-seed mismatch samples at typical. The model and sweep benches run their own copies of the
 ifpath and conv decks and a two-tone run of the transconductor at each corner before they run
-the model and, for the sweep, the whole circuit with the sequencer. The planted faults rerun
-gain_step (ifpath), iip3_code0 (the model bench) at every corner and the sequencer's testbench
-once. One ngspice run is one thread, and signoff runs as many at once as there are cores.
+the model and, for the sweep, the whole circuit with the sequencer. The ptat bench runs at
+typical and over its 10 samples. The planted faults rerun gain_step (ifpath), iip3_code0 (the
+model bench) at every corner and the sequencer's testbench once. One ngspice run is one thread,
+and signoff runs as many at once as there are cores.
 
 Rate
 ----
@@ -28,7 +29,7 @@ deck the device and a 0.5 ps maximum step gave the same 8,008 time points.
 Ledger
 ------
 
-Wall seconds of each run in the clean-clone CI run of 2026-12-20 at commit 720c765, from its
+Wall seconds of each run in the clean-clone CI run of 2026-12-20 at commit e09b199, from its
 run folders (the first file a run writes to the last), with up to eight runs sharing eight
 cores.
 
@@ -43,72 +44,75 @@ cores.
    * - sweep
      - ifpath, 4 ns conv, 11 ns transconductor two-tone and the model at 32 ns, then 65 ns of
        the whole circuit with the sequencer (20 ps steps to 31.85 ns, 0.5 ps after)
-     - 4 corners
-     - 1980 to 2154, of which the whole circuit 1696 to 1864
-     - 8195
+     - 5 corners
+     - 1817 to 2027, of which the whole circuit 1565 to 1754
+     - 9441
    * - enable
-     - 24 ns transient
-     - 4 corners
-     - 831 to 923
-     - 3483
+     - VCC up from 0 with EN low for 2 us on 1 ns steps, then 24.5 ns on 0.5 ps steps from 1 ns
+       before EN rises
+     - 5 corners
+     - 736 to 787
+     - 3800
    * - conv
      - 4 ns transient
-     - 4 corners and 10 samples
-     - 146 to 170 (corners), 132 to 150 (samples)
-     - 2066
+     - 5 corners and 10 samples
+     - 110 to 126 (corners), 109 to 137 (samples)
+     - 1777
    * - large
      - 3 ns and 6 ns transients
-     - 4 corners
-     - 372 to 408
-     - 1538
+     - 5 corners
+     - 235 to 299
+     - 1294
    * - det
      - 12 ns transient
-     - 4 corners
-     - 346 to 425
-     - 1514
+     - 5 corners
+     - 222 to 282
+     - 1209
    * - model
      - ifpath, 4 ns conv, 11 ns transconductor two-tone, the model's 10 ns two-tone
-     - 4 corners
-     - 275 to 307
-     - 1160
+     - 5 corners
+     - 211 to 227
+     - 1106
    * - noise
      - two .noise points and a 4 ns transient
-     - 4 corners
-     - 155 to 171
-     - 661
-   * - off
-     - 3 ns transient
-     - 4 corners
-     - 89 to 102
-     - 381
+     - 5 corners
+     - 98 to 114
+     - 524
    * - ifpath
      - 16 operating points and 1 GHz AC points
-     - 4 corners and 10 samples
-     - 17 to 47
-     - 369
+     - 5 corners and 10 samples
+     - 15 to 33
+     - 378
+   * - off
+     - 3 ns transient
+     - 5 corners
+     - 65 to 68
+     - 335
    * - flow
      - the OpenROAD flow on two cores, timing at two corners, the kit's DRC deck
      - once
-     - 213
-     - 213
-   * - bias, stab, seq
-     - operating point, two AC sweeps, Icarus
-     - 14, 4 and 1
-     - 0 to 6
-     - 43
+     - 131
+     - 131
+   * - ptat, ptat_loop, bias, stab, seq
+     - the reference's power-up and output edge, AC sweeps, operating points, Icarus
+     - 11, 5, 15, 5 and 1
+     - 0 to 4
+     - 95
 
-The benches took 327 minutes of run time in all. signoff started them in the order of the rows
-that name them, so the sweep, whose rows come late in the locked limits, started 15 minutes in
-and ended 53 minutes in. The three faults then took 7 minutes (the model fault's four model
-benches most of it) and the four configurations of the drawn blocks 45 s.
+The benches took 335 minutes of run time in all, 157 of them in the sweep bench and 136 in its
+five whole-circuit runs. The sweep's rows now come first in the locked limits, so its five runs
+started at once and ended 34 minutes in, while the other benches shared the three cores left.
+The spec group ended 43.8 minutes in, with the model, det and noise benches last. The three
+faults then took 10.4 minutes, nearly all of it the model fault's five model benches, and the
+four configurations of the drawn blocks about 1 minute.
 
 CI
 --
 
-The clean-clone run of .ci/run on 2026-12-20 at commit 720c765, with an empty HOME and nothing
-else running, exited 0 after 61 min 48 s of wall time. That misses the 30 minutes that CI aims
-at, and the row ci_time in signoff/pending says so. The sweep bench alone is 137 of the 327
-minutes of run time and its four runs are the longest, so CI cannot end before about 35 minutes
-after they start even with idle cores. On 2 cores the same 350 minutes of run time, faults
-included, would take about three hours at this run's rates, and perhaps a third less at the
-lighter load, against the 110 minutes allowed. Neither 2-core figure was measured.
+The clean-clone run of .ci/run on 2026-12-20 at commit e09b199, with an empty HOME and nothing
+else running, exited 0 after 55 min 29 s of wall time, well inside the 120 minutes that CI is
+allowed but not the 30 minutes that it aims at, and the row ci_time in signoff/pending says so.
+The five sweep runs are the longest, so by this run's figures CI cannot end much before 45
+minutes even with idle cores (34 minutes of sweep, then the model fault). On 2 cores the 335
+minutes of bench run time and the faults would take about three hours, against the 120 minutes
+allowed. That figure was not measured.

@@ -55,7 +55,7 @@ IF amplifier's and the detector's 1.5 to 3 ns after it, so no HBT exceeds 1.5 V
 collector-emitter on the way. The sequencer is reset while EN is low.
 
 The bias, drop and swing figures of this section are from the bias and conv benches of the
-sign-off run of 2026-12-20 at commit 720c765, on the core with the four drawn blocks extracted
+clean-clone CI run of 2026-12-20 at commit e09b199, on the core with the four drawn blocks extracted
 (transistors). The delays of the feet are from the schematic runs of the enable notes in
 doc/failures.rst, not from that run.
 
@@ -153,14 +153,14 @@ at 1.55 V and 27 C, slow_cold and slow_hot at 1.5 V with slow devices and passiv
 85 C, slow_hot_fast_passives at 1.5 V and 85 C with slow devices and fast passives, fast_cold
 at 1.6 V with fast devices at 0 C) and, where a row has them, over ten fixed-seed mismatch
 samples at tt. "Transistors" means the core with the transconductor, the quad, the loads and the
-gain DAC extracted from their drawn layouts (capacitance only) and the other four blocks as
+gain DAC extracted from their drawn layouts (capacitance only) and the other five blocks as
 transistor-level schematics with estimated wire loads. "Model" means the Verilog-A model with
 parameters from block runs at the same corner. The detector and IREF figures are at the
 conditions named, at every corner.
 
 .. generated characteristics
 
-.. list-table:: Electrical characteristics, sign-off run of 2026-12-20 at commit 720c765
+.. list-table:: Electrical characteristics, clean-clone CI run of 2026-12-20 at commit e09b199
    :header-rows: 1
 
    * - Parameter
@@ -172,44 +172,44 @@ conditions named, at every corner.
      - Source
    * - Conversion gain
      - code 15, RF -30 dBm
-     - 7.74
-     - 11.8
-     - 14.3
+     - 7.73
+     - 11.6
+     - 13.8
      - dB
      - transistors
    * - Gain range, code 15 to code 0
      - IF path AC at 1 GHz, quad held switched
-     - 11.6
-     - 12.8
-     - 13.6
+     - 11.7
+     - 13.1
+     - 13.8
      - dB
      - transistors
    * - Smallest gain step
      - neighbouring codes
-     - 0.454
-     - 0.469
-     - 0.478
+     - 0.45
+     - 0.473
+     - 0.487
      - dB
      - transistors
    * - Gain compression
      - code 0, -30 to -14 dBm
-     - 0.237
-     - 0.376
-     - 0.564
+     - 0.247
+     - 0.476
+     - 0.638
      - dB
      - transistors
    * - Input IP3, two tones
      - code 0, 94.0 and 94.1 GHz
-     - -0.65
-     - 0.766
-     - 2.33
+     - -1.22
+     - 0.293
+     - 2.6
      - dBm
      - model
    * - Model against transistors
      - largest gain difference over the 16 codes
-     - 0.289
-     - 0.289
-     - 0.337
+     - 0.257
+     - 0.257
+     - 0.313
      - dB
      - model and transistors
    * - Rising steps in sweep mode
@@ -221,44 +221,44 @@ conditions named, at every corner.
      - transistors and logic
    * - LO leakage at the IF output
      - code 15, LO 0 dBm
-     - -98.9
-     - -92.6
-     - -50.2
+     - -125
+     - -90.8
+     - -48.1
      - dBm
      - transistors
    * - Noise figure, single sideband (estimate)
      - code 15, quad at its crossing point
-     - 15.6
-     - 17.8
-     - 20.9
+     - 15
+     - 17.5
+     - 20.8
      - dB
      - transistors, .noise
    * - Supply power
      - code 15, enabled
-     - 29.4
-     - 33.2
-     - 36.9
+     - 24.9
+     - 32.2
+     - 37.5
      - mW
      - transistors
    * - Supply current, disabled
      - LO and RF applied
-     - 24
-     - 32.8
-     - 42.2
+     - 69.6
+     - 88.3
+     - 119
      - uA
      - transistors
    * - Start-up time
      - EN rising to IF within 0.5 dB
-     - 12
-     - 14.4
-     - 16.9
+     - 11.6
+     - 14.3
+     - 16.4
      - ns
      - transistors
    * - IF output common mode
      - code 15
-     - 0.854
-     - 1.01
-     - 1.13
+     - 0.811
+     - 1.03
+     - 1.16
      - V
      - transistors
    * - IREF pin voltage
@@ -270,51 +270,72 @@ conditions named, at every corner.
      - transistors
    * - Transconductor base-collector bias
      - 1.5 V, 0 C, LO idle
-     - 0.331
-     - 0.356
-     - 0.39
+     - 0.321
+     - 0.337
+     - 0.368
      - V
      - transistors
    * - Largest HBT Vce, enabled
      - RF -14 dBm, codes 0 and 15
-     - 1.13
-     - 1.15
-     - 1.18
+     - 1.16
+     - 1.17
+     - 1.21
      - V
      - transistors
    * - Largest HBT Vce, enable edge
      - RF -14 dBm, LO 0 dBm
-     - 1.25
-     - 1.35
-     - 1.44
+     - 1.26
+     - 1.38
+     - 1.46
      - V
      - transistors
    * - Largest HBT Vbe, disabled
      - mean over LO periods
-     - 0.0119
-     - 0.0141
+     - 0.0114
+     - 0.014
      - 0.0158
      - V
      - transistors
    * - Bias loop phase margin
      - replica loop
-     - 72.4
-     - 77.8
-     - 85.7
+     - 73.2
+     - 78.1
+     - 85.2
      - deg
+     - transistors
+   * - Reference current
+     - PTAT output, enabled
+     - 99.2
+     - 100
+     - 101
+     - uA
+     - transistors
+   * - Reference start-up
+     - VCC at 90% to within 1%, EN low
+     - 782
+     - 970
+     - 1.07e+03
+     - ns
+     - transistors
+   * - Reference loop gain
+     - largest over frequency
+     - -10.7
+     - -10.6
+     - -10.4
+     - dB
      - transistors
    * - Detector step at TEST
      - LO 0 dBm to -6 dBm
-     - 86
-     - 101
-     - 115
+     - 73
+     - 97.5
+     - 110
      - mV
      - transistors
    * - Detector settling at TEST
      - to 1 mV
-     - 1.23
-     - 1.59
-     - 1.68
+     - 1.55
+     - 1.62
+     - 1.65
      - ns
      - transistors
 
@@ -334,111 +355,128 @@ AC response and scaled to one whole-circuit conversion at code 15.
 
 .. generated codes
 
-.. list-table:: Conversion gain by code in sweep mode (dB), sign-off run of 2026-12-20 at commit 720c765
+.. list-table:: Conversion gain by code in sweep mode (dB), clean-clone CI run of 2026-12-20 at commit e09b199
    :header-rows: 1
 
    * - Code
      - tt
      - slow_cold
      - slow_hot
+     - slow_hot_fast_passives
      - fast_cold
      - model, tt
    * - 0
-     - -0.70
-     - -2.00
-     - -3.61
-     - 0.98
-     - -0.99
+     - -1.21
+     - -4.73
+     - -3.02
+     - -2.87
+     - 0.27
+     - -1.47
    * - 1
-     - -0.33
-     - -1.62
-     - -3.20
-     - 1.34
-     - -0.52
+     - -0.82
+     - -4.35
+     - -2.60
+     - -2.47
+     - 0.64
+     - -1.00
    * - 2
-     - 0.11
-     - -1.19
-     - -2.76
-     - 1.77
-     - -0.04
+     - -0.38
+     - -3.92
+     - -2.14
+     - -2.03
+     - 1.08
+     - -0.51
    * - 3
-     - 0.60
-     - -0.71
-     - -2.27
-     - 2.27
-     - 0.49
+     - 0.12
+     - -3.43
+     - -1.64
+     - -1.53
+     - 1.59
+     - 0.02
    * - 4
-     - 1.12
-     - -0.20
-     - -1.77
-     - 2.80
-     - 1.04
+     - 0.65
+     - -2.92
+     - -1.12
+     - -1.02
+     - 2.12
+     - 0.58
    * - 5
-     - 1.70
-     - 0.37
-     - -1.20
-     - 3.39
-     - 1.63
+     - 1.24
+     - -2.34
+     - -0.54
+     - -0.46
+     - 2.72
+     - 1.18
    * - 6
-     - 2.31
-     - 0.96
-     - -0.61
-     - 4.01
-     - 2.26
+     - 1.86
+     - -1.72
+     - 0.07
+     - 0.13
+     - 3.35
+     - 1.82
    * - 7
-     - 2.99
-     - 1.62
-     - 0.04
-     - 4.71
-     - 2.95
+     - 2.55
+     - -1.04
+     - 0.73
+     - 0.77
+     - 4.06
+     - 2.51
    * - 8
-     - 3.70
-     - 2.31
-     - 0.71
-     - 5.45
-     - 3.67
+     - 3.28
+     - -0.33
+     - 1.43
+     - 1.45
+     - 4.80
+     - 3.25
    * - 9
-     - 4.51
-     - 3.09
-     - 1.48
-     - 6.29
-     - 4.48
+     - 4.10
+     - 0.48
+     - 2.21
+     - 2.20
+     - 5.65
+     - 4.07
    * - 10
-     - 5.38
-     - 3.93
-     - 2.28
-     - 7.19
-     - 5.36
+     - 4.99
+     - 1.35
+     - 3.04
+     - 3.01
+     - 6.57
+     - 4.97
    * - 11
-     - 6.37
-     - 4.87
-     - 3.19
-     - 8.23
-     - 6.35
+     - 5.99
+     - 2.34
+     - 3.97
+     - 3.92
+     - 7.61
+     - 5.98
    * - 12
-     - 7.44
-     - 5.89
-     - 4.17
-     - 9.37
-     - 7.44
+     - 7.10
+     - 3.42
+     - 4.99
+     - 4.90
+     - 8.77
+     - 7.09
    * - 13
-     - 8.70
-     - 7.07
-     - 5.28
-     - 10.72
-     - 8.69
-   * - 14
-     - 10.12
      - 8.39
-     - 6.50
-     - 12.26
-     - 10.12
+     - 4.67
+     - 6.14
+     - 6.03
+     - 10.14
+     - 8.38
+   * - 14
+     - 9.86
+     - 6.08
+     - 7.41
+     - 7.28
+     - 11.72
+     - 9.85
    * - 15
-     - 11.80
-     - 9.92
-     - 7.88
-     - 14.16
-     - 11.81
+     - 11.61
+     - 7.74
+     - 8.86
+     - 8.73
+     - 13.66
+     - 11.61
 
 .. end of generated codes
 
@@ -452,7 +490,7 @@ and -40 C (fast).
 
 .. generated areas
 
-.. list-table:: Areas, sign-off run of 2026-12-20 at commit 720c765
+.. list-table:: Areas, clean-clone CI run of 2026-12-20 at commit e09b199
    :header-rows: 1
 
    * - Block
@@ -479,8 +517,8 @@ and -40 C (fast).
 Figures
 -------
 
-The plots are drawn by doc/plots.tcl (make plots) from the spec folder of the sign-off run of
-2026-12-20 at commit 720c765, and the layouts by doc/layout_png.py (make pictures) from the
+The plots are drawn by doc/plots.tcl (make plots) from the spec folder of the clean-clone CI run
+of 2026-12-20 at commit e09b199, and the layouts by doc/layout_png.py (make pictures) from the
 layouts that the same commit builds.
 
 .. figure:: img/gain_code.png

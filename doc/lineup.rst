@@ -1,10 +1,55 @@
 Gain lineup over corners
 ========================
 
-Conversion gain at code 15 falls by 4.1 dB from tt to slow_hot, the thinnest corner. The table
-splits that loss by stage. Every figure is from an extracted netlist of the drawn blocks, in the
-sign-off run of 2026-12-19 for the whole circuit and in `signoff sim` runs of the blocks' own
-configurations on the same day.
+Conversion gain at code 15 falls by 3.9 dB from tt to slow_cold, which has been the thinnest
+corner since the gain-setting currents follow the PTAT reference. The whole-circuit figures
+below are from the clean-clone CI run of 2026-12-20 at commit e09b199, on the core with the
+four drawn blocks extracted. The currents are those of the table in doc/bias.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure and bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - slow_hot_fast_passives
+     - fast_cold
+   * - Conversion gain at code 15 (dB), cg_db of conv
+     - 11.63
+     - 7.73
+     - 8.70
+     - 8.55
+     - 13.75
+   * - LO swing at the quad bases (mV), lo_swing_mv of conv
+     - 200
+     - 155
+     - 180
+     - 181
+     - 212
+   * - IF path at 1 GHz, quad held switched, code 15 (dB), ifpath
+     - 16.03
+     - 14.40
+     - 14.85
+     - 14.13
+     - 16.88
+   * - Transconductor pair (mA), doc/bias.rst
+     - 3.85
+     - 3.12
+     - 3.97
+     - 4.91
+     - 4.03
+   * - Balun tail (mA), doc/bias.rst
+     - 7.18
+     - 5.51
+     - 7.16
+     - 8.59
+     - 7.76
+
+The next table splits the loss from tt to slow_cold by stage. The transconductor and the quad
+are also given alone, extracted, at the fixed bias of their own benches (about 2.4 mA a side),
+from `signoff sim bench/crossed.toml gm_block` and `quad_block` runs at tt and slow_cold on
+2026-12-20, so that the process and temperature are seen apart from the current law.
 
 .. list-table::
    :header-rows: 1
@@ -12,50 +57,51 @@ configurations on the same day.
    * - Stage
      - Figure and bench
      - tt
-     - slow_hot
+     - slow_cold
      - Change
-   * - Transconductor at 94 GHz
-     - gm_ms, the block bench of germ_gm
+   * - Transconductor at 94 GHz, fixed bias
+     - gm_ms, gm_block
      - 27.5 mS
-     - 22.0 mS
-     - -2.0 dB
-   * - Transconductor at 1 GHz
-     - gm_1g_ms, the same bench
+     - 25.9 mS
+     - -0.5 dB
+   * - Transconductor at 1 GHz, fixed bias
+     - gm_1g_ms, gm_block
      - 27.9 mS
-     - 22.6 mS
-     - -1.8 dB
-   * - IF path at 1 GHz, quad held switched, code 15
-     - code 15 of ifpath_gain.txt, the ifpath bench (transconductor at 1 GHz, quad, loads, shunt
-       array and IF amplifier)
-     - 16.81 dB
-     - 14.98 dB
-     - -1.8 dB
-   * - Quad, RF current to the loads
-     - quad_rf_db, the block bench of germ_quad
+     - 26.5 mS
+     - -0.4 dB
+   * - IF path at 1 GHz, code 15
+     - ifpath
+     - 16.03 dB
+     - 14.40 dB
+     - -1.6 dB
+   * - Quad, RF current to the loads, fixed bias
+     - quad_rf_db, quad_block
      - -1.16 dB
-     - -1.75 dB
-     - -0.6 dB
+     - -1.28 dB
+     - -0.1 dB
    * - LO swing at the quad bases
-     - lo_swing_mv, the conv bench
-     - 175 mV
-     - 153 mV
+     - lo_swing_mv, conv
+     - 200 mV
+     - 155 mV
      -
    * - Whole circuit
-     - cg_db, the conv bench
-     - 11.82 dB
-     - 7.74 dB
-     - -4.1 dB
+     - cg_db, conv
+     - 11.63 dB
+     - 7.73 dB
+     - -3.9 dB
 
-RF. The transconductor loses 2.0 dB, nearly all of it in its low-frequency transconductance
-(1.8 dB), which follows its current density and temperature through the 10 ohm emitter resistors.
-Only 0.14 dB more is lost at 94 GHz.
+IF path. The law sets the currents at slow_cold to 0.83 of their tt values while VT falls to
+0.91 of its own, so gm = I/VT falls by about 0.8 dB in each of the two stages that carry the
+gain at 1 GHz, the transconductor and the IF pair. The IF path loses 1.6 dB, close to the sum of
+those two shares, while the transconductor alone at a fixed current loses only 0.4 dB at 1 GHz.
 
-IF. The IF path loses 1.8 dB at 1 GHz, the same as the transconductor alone at 1 GHz, so the quad
-held switched, the loads, the shunt array and the IF amplifier together hold their gain to within
-0.1 dB. The IF pair's current comes from a replica, and the loads and emitter resistors are of
-one material.
+Mixing. The remaining 2.3 dB is the switching at 94 GHz and the input match. The quad alone
+loses 0.1 dB. The balun's tail runs at 5.51 mA against 7.18 mA at tt, so the LO swing at the
+quad bases falls from 200 to 155 mV, 5 mV over the 150 mV that the plan asks, and the quad
+switches more softly. That is the largest share of the loss at this corner.
 
-Mixing. The remaining 2.1 dB is the switching at 94 GHz and the input match. The quad's own RF
-transfer loses 0.6 dB, and the LO swing at the quad bases falls from 175 to 153 mV, which leaves
-the quad switching more softly. The input match outside the core is not separated from this
-share.
+Hot corners. The law raises the currents to 1.07 and 1.31 of their tt values at slow_hot and
+slow_hot_fast_passives, which holds the gain there at 8.70 and 8.55 dB. With every current fixed
+by IREF these corners read 7.74 dB (sign-off run of 2026-12-20 at commit 720c765) and 5.82 dB
+(the failure notes), and slow_hot was then the thinnest corner. The worst corner now has 1.73 dB
+over the specification's 6 dB, against the 1.5 dB that the design aims at.

@@ -60,11 +60,13 @@ read 1.7 dB low.
 Intercept against the transistors
 ---------------------------------
 
-The model bench's figures below are from the sign-off run of 2026-12-20 at commit 720c765. The
-others are from single runs at tt on the same day with the same netlists: make two_tone, which
-runs the whole core at code 0 with two tones (bench/two_tone.spice through bench/longer.toml,
-not part of CI), and scratch runs of the transconductor deck. All are on the core with the four
-drawn blocks extracted.
+The model bench's figures below are from the clean-clone CI run of 2026-12-20 at commit
+e09b199, and the whole core's at -20 dBm a tone from make two_tone at tt at the same commit
+(bench/two_tone.spice through bench/longer.toml, not part of CI), which runs the whole core at
+code 0 with two tones. The rows marked "fixed bias" are from runs at tt at commit 720c765,
+before the gain-setting currents followed the PTAT reference: make two_tone and scratch runs of
+the transconductor deck. They were not repeated. All are on the core with the four drawn blocks
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -74,40 +76,60 @@ drawn blocks extracted.
      - tt
      - slow_cold
      - slow_hot
+     - slow_hot_fast_passives
      - fast_cold
    * - model bench, model at code 0 (iip3_dbm)
      - A - 30 dB
-     - 0.77 dBm
-     - 1.37 dBm
-     - 2.33 dBm
-     - -0.65 dBm
+     - 0.29 dBm
+     - 0.32 dBm
+     - 1.94 dBm
+     - 2.60 dBm
+     - -1.22 dBm
    * - transconductor, quad held switched (gm_iip3_dbm, the model's A)
      - -20 dBm
+     - 0.31 dBm
+     - 0.33 dBm
+     - 1.96 dBm
+     - 2.62 dBm
+     - -1.20 dBm
+   * - whole core at code 0
+     - -20 dBm
+     - -2.37 dBm
+     -
+     -
+     -
+     -
+   * - fixed bias: transconductor, quad held switched
+     - -20 dBm
      - 0.78 dBm
-     - 1.39 dBm
-     - 2.34 dBm
-     - -0.64 dBm
-   * - transconductor, quad switched by the balun and the LO
+     -
+     -
+     -
+     -
+   * - fixed bias: transconductor, quad switched by the balun and the LO
      - -20 dBm
      - -0.56 dBm
      -
      -
      -
-   * - whole core at code 0
+     -
+   * - fixed bias: whole core at code 0
      - -20 dBm
      - -1.79 dBm
      -
      -
      -
-   * - whole core at code 0
+     -
+   * - fixed bias: whole core at code 0
      - -30 dBm
      - -5.16 dBm, set by the simulation's floor
      -
      -
      -
+     -
 
-The transconductor run read 1.24 dBm at -15 dBm a tone and 1.47 dBm at -25 dBm a tone at tt on
-the same day, so its own reading moves by about 0.7 dB with the drive.
+With the fixed bias, the transconductor run read 1.24 dBm at -15 dBm a tone and 1.47 dBm at
+-25 dBm a tone at tt, so its own reading moves by about 0.7 dB with the drive.
 
 The transconductor's intercept barely depends on its emitter resistors: drawn four times
 smaller, with the replica's scaled alike, it moved by 0.7 dB, and a quad base level 0.1 V lower
@@ -116,8 +138,9 @@ at a third of the current and by 13 dB at about a tenth, which the planted fault
 
 With the quad switched by the LO instead of held, the transconductor's collectors move at twice
 the LO frequency with the quad's emitters, and its intercept is lower. The whole core reads
--1.79 dBm, so the model's intercept is 2.6 dB optimistic against the transistors at tt. The
-transistors still meet the specification's -8 dBm with 6.2 dB to spare, and the record
+-2.37 dBm, so the model's intercept is 2.7 dB optimistic against the transistors at tt (2.6 dB
+with the fixed bias). The transistors still meet the specification's -8 dBm with 5.6 dB to
+spare, and the record
 above is kept so that the gap is seen. Taking A from a run with the balun and the LO would close
 most of the gap, but that run costs as much time a nanosecond as the whole core (4.8 min alone
 for 13 ns against 1.2 min with the quad held), and the model and sweep benches would run it at
