@@ -134,6 +134,7 @@ The project needs these tools, which it does not build:
 | Icarus Verilog 13 | the sequencer's testbench and reset test, and its RTL inside ngspice through d_cosim |
 | OpenROAD-flow-scripts under FLOW_HOME | the sequencer's place and route on the kit's stock flow, with OpenROAD, Yosys and KLayout |
 | gnuplot | the datasheet's plots (make plots only, not CI) |
+| tcllib | the json and csv packages that the datasheet and results scripts read (make datasheet and make results only, not CI) |
 | the ihp-sg13g2 kit under PDK_ROOT | devices, models and symbols |
 
 ## Layout of the repository
