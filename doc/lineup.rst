@@ -90,10 +90,11 @@ from `signoff sim bench/crossed.toml gm_block` and `quad_block` runs at tt and s
      - 7.73 dB
      - -3.9 dB
 
-IF path. The law sets the currents at slow_cold to 0.83 of their tt values while VT falls to
-0.91 of its own, so gm = I/VT falls by about 0.8 dB in each of the two stages that carry the
-gain at 1 GHz, the transconductor and the IF pair. The IF path loses 1.6 dB, close to the sum of
-those two shares, while the transconductor alone at a fixed current loses only 0.4 dB at 1 GHz.
+IF path. The IF path loses 1.6 dB. The transconductor alone at a fixed current loses 0.4 dB at
+1 GHz, so most of the loss comes from the currents. In both stages that carry the gain at
+1 GHz, the transconductor and the IF pair, the current at slow_cold is about 0.81 of its tt
+value, while VT is 0.91 of its own, so gm = I/VT of an undegenerated device would fall by about
+1 dB a stage. The transconductor's emitter resistors take part of that loss away.
 
 Mixing. The remaining 2.3 dB is the switching at 94 GHz and the input match. The quad alone
 loses 0.1 dB. The balun's tail runs at 5.51 mA against 7.18 mA at tt, so the LO swing at the
