@@ -54,9 +54,10 @@ pairs' emitter feet close through RC delays, the transconductor's about 7 ns aft
 IF amplifier's and the detector's 1.5 to 3 ns after it, so no HBT exceeds 1.5 V
 collector-emitter on the way. The sequencer is reset while EN is low.
 
-The bias, drop and swing figures of this section are from the bias and conv benches of the
-clean-clone CI run of 2026-12-20 at commit e09b199, on the core with the four drawn blocks extracted
-(transistors). The delays of the feet are from the schematic runs of the enable notes in
+The base-collector bias and the LO swing of this section are from the bias and conv benches of
+the clean-clone CI run of 2026-12-20 at commit e09b199, and the currents and the balun's drop
+from the operating points of the table in doc/bias.rst, all on the core with the four drawn
+blocks extracted (transistors). The delays of the feet are from the schematic runs of the enable notes in
 doc/failures.rst, not from that run.
 
 Pins

@@ -280,9 +280,10 @@ runs on the core with the four drawn blocks extracted.
    which no mirror sizing reaches, because its spread comes from the HBTs themselves.
 
 With the PTAT reference behind the mirrors, the clean-clone CI run of 2026-12-20 at commit
-e09b199 gives 10.29 to 11.98 dB and 30.72 to 33.29 mW over the same 10 seeds, so the
-reference's own error (sigma 0.36% of its output in the same run) left the spread of the gain
-about as wide and moved it down with the typical gain, which is 11.63 dB there.
+e09b199 gives 10.29 to 11.98 dB and 30.72 to 33.29 mW over the same 10 seeds, on the same
+extracted core. The gain's spread is about as wide as before and has moved down with the
+typical gain, 11.63 dB in that run. The reference's own output spreads by a sigma of 0.36% in
+the same run.
 
 Conversion gain at slow devices with fast passives
 --------------------------------------------------
