@@ -50,44 +50,37 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1320 -30 0 1 {name=l23 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vcc}
 T {100 uA reference, two 4u/0.5u unit fingers} 1345 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 250 0 1 {name=l25 sig_type=std_logic lab=pref}
-C {lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 190 0 1 {name=l27 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=vcc}
-T {cuts the pmos mirror when off} 45 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPIR l=0.5u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.48p ad=10.48p ps=61.24u pd=61.24u}
-C {lab_pin.sym} 280 250 0 1 {name=l29 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 280 250 0 1 {name=l29 sig_type=std_logic lab=feed_rep}
 C {lab_pin.sym} 240 220 0 0 {name=l30 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 280 190 0 1 {name=l31 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 280 220 0 1 {name=l32 sig_type=std_logic lab=vcc}
 T {13 units, 0.65 mA into the replica} 305 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=MPBAL l=0.5u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {lab_pin.sym} 540 250 0 1 {name=l33 sig_type=std_logic lab=ibal}
+C {lab_pin.sym} 540 250 0 1 {name=l33 sig_type=std_logic lab=feed_bal}
 C {lab_pin.sym} 500 220 0 0 {name=l34 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 540 190 0 1 {name=l35 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 540 220 0 1 {name=l36 sig_type=std_logic lab=vcc}
 T {5 units, 250 uA to the balun} 565 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=MPIF l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.8p ad=7.6p ps=52.4u pd=43.8u}
-C {lab_pin.sym} 800 250 0 1 {name=l37 sig_type=std_logic lab=ibif}
+C {lab_pin.sym} 800 250 0 1 {name=l37 sig_type=std_logic lab=feed_if}
 C {lab_pin.sym} 760 220 0 0 {name=l38 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 800 190 0 1 {name=l39 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 800 220 0 1 {name=l40 sig_type=std_logic lab=vcc}
 T {10 units, 0.5 mA straight into the IF replica} 825 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MPDET l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 1060 250 0 1 {name=l41 sig_type=std_logic lab=ibdet}
+C {lab_pin.sym} 1060 250 0 1 {name=l41 sig_type=std_logic lab=feed_det}
 C {lab_pin.sym} 1020 220 0 0 {name=l42 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1060 190 0 1 {name=l43 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1060 220 0 1 {name=l44 sig_type=std_logic lab=vcc}
 T {one unit, 50 uA to the detector} 1085 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 220 0 0 {name=MPG l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 1320 250 0 1 {name=l45 sig_type=std_logic lab=gref}
+C {lab_pin.sym} 1320 250 0 1 {name=l45 sig_type=std_logic lab=feed_cas}
 C {lab_pin.sym} 1280 220 0 0 {name=l46 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1320 190 0 1 {name=l47 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1320 220 0 1 {name=l48 sig_type=std_logic lab=vcc}
@@ -120,7 +113,7 @@ T {dominant pole of the bias loop} 305 700 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MXOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 540 630 0 1 {name=l73 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 500 660 0 0 {name=l74 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 500 660 0 0 {name=l74 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 540 690 0 1 {name=l75 sig_type=std_logic lab=park}
 C {lab_pin.sym} 540 660 0 1 {name=l76 sig_type=std_logic lab=gnd}
 T {parks the bias line when off} 565 700 0 0 0.18 0.18 {}
@@ -163,10 +156,10 @@ C {iopin.sym} -300 -280 0 0 {name=p115 lab=rfoot}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=MPK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 20 1570 0 1 {name=l218 sig_type=std_logic lab=pt}
-C {lab_pin.sym} -20 1540 0 0 {name=l219 sig_type=std_logic lab=enf2}
+C {lab_pin.sym} -20 1540 0 0 {name=l219 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 1510 0 1 {name=l220 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1540 0 1 {name=l221 sig_type=std_logic lab=vcc}
-T {park divider on until the last foot} 45 1580 0 0 0.18 0.18 {}
+T {park held whenever vcc is up} 45 1580 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 260 1540 0 0 {name=RPA w=0.5u l=9.2u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 1510 0 0 {name=l222 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 260 1570 0 0 {name=l223 sig_type=std_logic lab=park}
@@ -175,49 +168,20 @@ C {sg13g2_pr/rhigh.sym} 520 1540 0 0 {name=RPB w=0.5u l=4.8u model=rhigh body=gn
 C {lab_pin.sym} 520 1510 0 0 {name=l224 sig_type=std_logic lab=park}
 C {lab_pin.sym} 520 1570 0 0 {name=l225 sig_type=std_logic lab=gnd}
 T {13k, park near 0.55 v} 565 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 780 1540 0 0 {name=RD w=0.5u l=34.75u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 1510 0 0 {name=l226 sig_type=std_logic lab=en}
-C {lab_pin.sym} 780 1570 0 0 {name=l227 sig_type=std_logic lab=ed}
-T {18k, foot delay} 825 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1540 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 1510 0 0 {name=l228 sig_type=std_logic lab=ed}
-C {lab_pin.sym} 1040 1570 0 0 {name=l229 sig_type=std_logic lab=gnd}
-T {0.6 pf, about 7 ns to the threshold} 1085 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1540 0 0 {name=MDR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=MD2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1320 1510 0 1 {name=l230 sig_type=std_logic lab=ed}
-C {lab_pin.sym} 1280 1540 0 0 {name=l231 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1320 1570 0 1 {name=l232 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1320 1540 0 1 {name=l233 sig_type=std_logic lab=gnd}
-T {drops the feet at once when off} 1345 1580 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=MD1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 20 1790 0 1 {name=l234 sig_type=std_logic lab=enfb}
-C {lab_pin.sym} -20 1760 0 0 {name=l235 sig_type=std_logic lab=ed}
-C {lab_pin.sym} 20 1730 0 1 {name=l236 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 20 1760 0 1 {name=l237 sig_type=std_logic lab=vcc}
-T {delay inverter} 45 1800 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1760 0 0 {name=MD1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 280 1730 0 1 {name=l238 sig_type=std_logic lab=enfb}
-C {lab_pin.sym} 240 1760 0 0 {name=l239 sig_type=std_logic lab=ed}
-C {lab_pin.sym} 280 1790 0 1 {name=l240 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 280 1760 0 1 {name=l241 sig_type=std_logic lab=gnd}
-T {delay inverter} 305 1800 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=MD2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 540 1790 0 1 {name=l242 sig_type=std_logic lab=enf}
-C {lab_pin.sym} 500 1760 0 0 {name=l243 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 500 1760 0 0 {name=l243 sig_type=std_logic lab=ready1b}
 C {lab_pin.sym} 540 1730 0 1 {name=l244 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 540 1760 0 1 {name=l245 sig_type=std_logic lab=vcc}
-T {weak, the pair foot ramps in 0.5 ns} 565 1800 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1760 0 0 {name=MD2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {weak, foot closes over about 5 ns} 565 1800 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1760 0 0 {name=MD2N l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 800 1730 0 1 {name=l246 sig_type=std_logic lab=enf}
-C {lab_pin.sym} 760 1760 0 0 {name=l247 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 760 1760 0 0 {name=l247 sig_type=std_logic lab=ready1b}
 C {lab_pin.sym} 800 1790 0 1 {name=l248 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 800 1760 0 1 {name=l249 sig_type=std_logic lab=gnd}
-T {pair foot driver} 825 1800 0 0 0.18 0.18 {}
+T {strong, foot opens at once on disable} 825 1800 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MFG l=0.13u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=115.5p ad=114p ps=656.2u pd=645.6u}
 C {lab_pin.sym} 20 1950 0 1 {name=l250 sig_type=std_logic lab=gfoot}
@@ -235,10 +199,10 @@ T {replica foot, 1/6 for the same drop} 305 2020 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=MPG1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 540 1950 0 1 {name=l258 sig_type=std_logic lab=gfoot}
-C {lab_pin.sym} 500 1980 0 0 {name=l259 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 500 1980 0 0 {name=l259 sig_type=std_logic lab=open1}
 C {lab_pin.sym} 540 2010 0 1 {name=l260 sig_type=std_logic lab=park}
 C {lab_pin.sym} 540 1980 0 1 {name=l261 sig_type=std_logic lab=gnd}
-T {parks the pair emitters} 565 2020 0 0 0.18 0.18 {}
+T {parks the pair emitters while the foot is open} 565 2020 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1980 0 0 {name=MPR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 800 1950 0 1 {name=l262 sig_type=std_logic lab=rfoot}
@@ -251,10 +215,10 @@ C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RD2 w=0.5u l=23.08u model=rppd body=gnd 
 C {lab_pin.sym} 0 2170 0 0 {name=l266 sig_type=std_logic lab=enf}
 C {lab_pin.sym} 0 2230 0 0 {name=l267 sig_type=std_logic lab=ed2}
 T {12k, second stage} 45 2240 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 260 2200 0 0 {name=CD2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 2200 0 0 {name=CD2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 2170 0 0 {name=l268 sig_type=std_logic lab=ed2}
 C {lab_pin.sym} 260 2230 0 0 {name=l269 sig_type=std_logic lab=gnd}
-T {0.15 pf, about 1.5 ns more} 305 2240 0 0 0.18 0.18 {}
+T {0.6 pf, if bases settle first} 305 2240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=MDR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 540 2170 0 1 {name=l270 sig_type=std_logic lab=ed2}
@@ -262,33 +226,210 @@ C {lab_pin.sym} 500 2200 0 0 {name=l271 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 540 2230 0 1 {name=l272 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 540 2200 0 1 {name=l273 sig_type=std_logic lab=gnd}
 T {resets at once when off} 565 2240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 2200 0 0 {name=MD3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 800 2230 0 1 {name=l274 sig_type=std_logic lab=enf2b}
-C {lab_pin.sym} 760 2200 0 0 {name=l275 sig_type=std_logic lab=ed2}
-C {lab_pin.sym} 800 2170 0 1 {name=l276 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 800 2200 0 1 {name=l277 sig_type=std_logic lab=vcc}
-T {second stage inverter} 825 2240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MD3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=MD4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1060 2170 0 1 {name=l278 sig_type=std_logic lab=enf2b}
-C {lab_pin.sym} 1020 2200 0 0 {name=l279 sig_type=std_logic lab=ed2}
-C {lab_pin.sym} 1060 2230 0 1 {name=l280 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1060 2200 0 1 {name=l281 sig_type=std_logic lab=gnd}
-T {second stage inverter} 1085 2240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=MD4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 2450 0 1 {name=l282 sig_type=std_logic lab=enf2}
-C {lab_pin.sym} -20 2420 0 0 {name=l283 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} -20 2420 0 0 {name=l283 sig_type=std_logic lab=ready2b}
 C {lab_pin.sym} 20 2390 0 1 {name=l284 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 2420 0 1 {name=l285 sig_type=std_logic lab=vcc}
-T {weak, the if and detector feet ramp slowly} 45 2460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2420 0 0 {name=MD4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {weak, if and detector feet ramp slowly} 45 2460 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2420 0 0 {name=MD4N l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 280 2390 0 1 {name=l286 sig_type=std_logic lab=enf2}
-C {lab_pin.sym} 240 2420 0 0 {name=l287 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} 240 2420 0 0 {name=l287 sig_type=std_logic lab=ready2b}
 C {lab_pin.sym} 280 2450 0 1 {name=l288 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 280 2420 0 1 {name=l289 sig_type=std_logic lab=gnd}
-T {if and detector foot driver} 305 2460 0 0 0.18 0.18 {}
+T {strong, feet open at once on disable} 305 2460 0 0 0.18 0.18 {}
 C {opin.sym} -300 -220 0 0 {name=p117 lab=enf2b}
 C {iopin.sym} -300 -190 0 0 {name=p118 lab=pref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=SWREP l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+C {lab_pin.sym} 20 2670 0 1 {name=l290 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} -20 2640 0 0 {name=l291 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 2610 0 1 {name=l292 sig_type=std_logic lab=feed_rep}
+C {lab_pin.sym} 20 2640 0 1 {name=l293 sig_type=std_logic lab=vcc}
+T {under 20 mv at 0.65 ma} 45 2680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2640 0 0 {name=SWBAL l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {lab_pin.sym} 280 2670 0 1 {name=l294 sig_type=std_logic lab=ibal}
+C {lab_pin.sym} 240 2640 0 0 {name=l295 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 280 2610 0 1 {name=l296 sig_type=std_logic lab=feed_bal}
+C {lab_pin.sym} 280 2640 0 1 {name=l297 sig_type=std_logic lab=vcc}
+T {under 20 mv at 250 ua} 305 2680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2640 0 0 {name=SWIF l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.48p ad=6.08p ps=50.12u pd=33.52u}
+C {lab_pin.sym} 540 2670 0 1 {name=l298 sig_type=std_logic lab=ibif}
+C {lab_pin.sym} 500 2640 0 0 {name=l299 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 540 2610 0 1 {name=l300 sig_type=std_logic lab=feed_if}
+C {lab_pin.sym} 540 2640 0 1 {name=l301 sig_type=std_logic lab=vcc}
+T {under 20 mv at 0.5 ma} 565 2680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2640 0 0 {name=SWDET l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 800 2670 0 1 {name=l302 sig_type=std_logic lab=ibdet}
+C {lab_pin.sym} 760 2640 0 0 {name=l303 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 800 2610 0 1 {name=l304 sig_type=std_logic lab=feed_det}
+C {lab_pin.sym} 800 2640 0 1 {name=l305 sig_type=std_logic lab=vcc}
+T {under 20 mv at 50 ua} 825 2680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2640 0 0 {name=SWCAS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1060 2670 0 1 {name=l306 sig_type=std_logic lab=gref}
+C {lab_pin.sym} 1020 2640 0 0 {name=l307 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 2610 0 1 {name=l308 sig_type=std_logic lab=feed_cas}
+C {lab_pin.sym} 1060 2640 0 1 {name=l309 sig_type=std_logic lab=vcc}
+T {under 20 mv at 50 ua} 1085 2680 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 2640 0 0 {name=CPREF model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 2610 0 0 {name=l310 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1300 2670 0 0 {name=l311 sig_type=std_logic lab=vcc}
+T {holds pref as the switches close} 1345 2680 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3080 0 0 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 3110 0 1 {name=l312 sig_type=std_logic lab=sense1}
+C {lab_pin.sym} -20 3080 0 0 {name=l313 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 20 3050 0 1 {name=l314 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 3080 0 1 {name=l315 sig_type=std_logic lab=vcc}
+T {an eighth of the reference} 45 3120 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 260 3080 0 0 {name=RS1 w=0.5u l=30u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 3050 0 0 {name=l316 sig_type=std_logic lab=sense1}
+C {lab_pin.sym} 260 3110 0 0 {name=l317 sig_type=std_logic lab=gnd}
+T {about 1.2 v at full current, trips near 60%} 305 3120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3080 0 0 {name=NA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 540 3110 0 1 {name=l318 sig_type=std_logic lab=ready1b}
+C {lab_pin.sym} 500 3080 0 0 {name=l319 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 3050 0 1 {name=l320 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 540 3080 0 1 {name=l321 sig_type=std_logic lab=vcc}
+T {ready nand} 565 3120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 3080 0 0 {name=NB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 800 3110 0 1 {name=l322 sig_type=std_logic lab=ready1b}
+C {lab_pin.sym} 760 3080 0 0 {name=l323 sig_type=std_logic lab=sense1}
+C {lab_pin.sym} 800 3050 0 1 {name=l324 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 800 3080 0 1 {name=l325 sig_type=std_logic lab=vcc}
+T {ready nand} 825 3120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3080 0 0 {name=NA1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1060 3050 0 1 {name=l326 sig_type=std_logic lab=ready1b}
+C {lab_pin.sym} 1020 3080 0 0 {name=l327 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1060 3110 0 1 {name=l328 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 1060 3080 0 1 {name=l329 sig_type=std_logic lab=gnd}
+T {ready nand} 1085 3120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3080 0 0 {name=NB1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1320 3050 0 1 {name=l330 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 1280 3080 0 0 {name=l331 sig_type=std_logic lab=sense1}
+C {lab_pin.sym} 1320 3110 0 1 {name=l332 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1320 3080 0 1 {name=l333 sig_type=std_logic lab=gnd}
+T {ready nand} 1345 3120 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=F1P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 3330 0 1 {name=l334 sig_type=std_logic lab=open1}
+C {lab_pin.sym} -20 3300 0 0 {name=l335 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 20 3270 0 1 {name=l336 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 3300 0 1 {name=l337 sig_type=std_logic lab=vcc}
+T {low trip, foot open} 45 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3300 0 0 {name=F1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 280 3270 0 1 {name=l338 sig_type=std_logic lab=open1}
+C {lab_pin.sym} 240 3300 0 0 {name=l339 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 280 3330 0 1 {name=l340 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 3300 0 1 {name=l341 sig_type=std_logic lab=gnd}
+T {low trip, foot open} 305 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3300 0 0 {name=K1PA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 540 3330 0 1 {name=l342 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 500 3300 0 0 {name=l343 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 3270 0 1 {name=l344 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 540 3300 0 1 {name=l345 sig_type=std_logic lab=vcc}
+T {park when off and foot open} 565 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 3300 0 0 {name=K1PB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 800 3330 0 1 {name=l346 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 760 3300 0 0 {name=l347 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 800 3270 0 1 {name=l348 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 800 3300 0 1 {name=l349 sig_type=std_logic lab=vcc}
+T {park when off and foot open} 825 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3300 0 0 {name=K1NA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1060 3270 0 1 {name=l350 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 1020 3300 0 0 {name=l351 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1060 3330 0 1 {name=l352 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1060 3300 0 1 {name=l353 sig_type=std_logic lab=gnd}
+T {park nor} 1085 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3300 0 0 {name=K1NB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1320 3270 0 1 {name=l354 sig_type=std_logic lab=enfb}
+C {lab_pin.sym} 1280 3300 0 0 {name=l355 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 1320 3330 0 1 {name=l356 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1320 3300 0 1 {name=l357 sig_type=std_logic lab=gnd}
+T {park nor} 1345 3340 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3740 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 3770 0 1 {name=l358 sig_type=std_logic lab=sense2}
+C {lab_pin.sym} -20 3740 0 0 {name=l359 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 20 3710 0 1 {name=l360 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 3740 0 1 {name=l361 sig_type=std_logic lab=vcc}
+T {an eighth of the reference} 45 3780 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 260 3740 0 0 {name=RS2 w=0.5u l=30u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 3710 0 0 {name=l362 sig_type=std_logic lab=sense2}
+C {lab_pin.sym} 260 3770 0 0 {name=l363 sig_type=std_logic lab=gnd}
+T {trips near 60%} 305 3780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3740 0 0 {name=NA2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 540 3770 0 1 {name=l364 sig_type=std_logic lab=ready2b}
+C {lab_pin.sym} 500 3740 0 0 {name=l365 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 3710 0 1 {name=l366 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 540 3740 0 1 {name=l367 sig_type=std_logic lab=vcc}
+T {ready nand} 565 3780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 3740 0 0 {name=NB2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 800 3770 0 1 {name=l368 sig_type=std_logic lab=ready2b}
+C {lab_pin.sym} 760 3740 0 0 {name=l369 sig_type=std_logic lab=ed2}
+C {lab_pin.sym} 800 3710 0 1 {name=l370 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 800 3740 0 1 {name=l371 sig_type=std_logic lab=vcc}
+T {ready nand} 825 3780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3740 0 0 {name=NC2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1060 3770 0 1 {name=l372 sig_type=std_logic lab=ready2b}
+C {lab_pin.sym} 1020 3740 0 0 {name=l373 sig_type=std_logic lab=sense2}
+C {lab_pin.sym} 1060 3710 0 1 {name=l374 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1060 3740 0 1 {name=l375 sig_type=std_logic lab=vcc}
+T {ready nand} 1085 3780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3740 0 0 {name=NA2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 1320 3710 0 1 {name=l376 sig_type=std_logic lab=ready2b}
+C {lab_pin.sym} 1280 3740 0 0 {name=l377 sig_type=std_logic lab=ed2}
+C {lab_pin.sym} 1320 3770 0 1 {name=l378 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 1320 3740 0 1 {name=l379 sig_type=std_logic lab=gnd}
+T {ready nand} 1345 3780 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3960 0 0 {name=NB2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 20 3930 0 1 {name=l380 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} -20 3960 0 0 {name=l381 sig_type=std_logic lab=sense2}
+C {lab_pin.sym} 20 3990 0 1 {name=l382 sig_type=std_logic lab=stack4}
+C {lab_pin.sym} 20 3960 0 1 {name=l383 sig_type=std_logic lab=gnd}
+T {ready nand} 45 4000 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3960 0 0 {name=NC2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 280 3930 0 1 {name=l384 sig_type=std_logic lab=stack4}
+C {lab_pin.sym} 240 3960 0 0 {name=l385 sig_type=std_logic lab=en}
+C {lab_pin.sym} 280 3990 0 1 {name=l386 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 3960 0 1 {name=l387 sig_type=std_logic lab=gnd}
+T {ready nand, opens the feet at once} 305 4000 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3960 0 0 {name=F2P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 540 3990 0 1 {name=l388 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} 500 3960 0 0 {name=l389 sig_type=std_logic lab=enf2}
+C {lab_pin.sym} 540 3930 0 1 {name=l390 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 540 3960 0 1 {name=l391 sig_type=std_logic lab=vcc}
+T {low trip, feet open} 565 4000 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3960 0 0 {name=F2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 800 3930 0 1 {name=l392 sig_type=std_logic lab=enf2b}
+C {lab_pin.sym} 760 3960 0 0 {name=l393 sig_type=std_logic lab=enf2}
+C {lab_pin.sym} 800 3990 0 1 {name=l394 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 800 3960 0 1 {name=l395 sig_type=std_logic lab=gnd}
+T {low trip, feet open} 825 4000 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 3960 0 0 {name=CPARK model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 3930 0 0 {name=l396 sig_type=std_logic lab=park}
+C {lab_pin.sym} 1040 3990 0 0 {name=l397 sig_type=std_logic lab=gnd}
+T {1.4 pf, park holds as nodes land on it} 1085 4000 0 0 0.18 0.18 {}

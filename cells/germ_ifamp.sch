@@ -15,18 +15,18 @@ C {ipin.sym} -300 -490 0 0 {name=p8 lab=en}
 T {junction areas and perimeters from w and ng with 0.34 um end and 0.38 um shared diffusion} -300 -820 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=nor_stack}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vcc}
-T {enable inverter} 45 40 0 0 0.18 0.18 {}
+T {parks only once the foot is open} 45 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
-T {enable inverter} 305 40 0 0 0.18 0.18 {}
+T {parks only once the foot is open} 305 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 520 220 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 190 0 1 {name=l33 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 500 220 0 0 {name=l34 sig_type=std_logic lab=brep}
@@ -148,3 +148,17 @@ C {lab_pin.sym} 1020 1100 0 0 {name=l96 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1060 1130 0 1 {name=l97 sig_type=std_logic lab=erep}
 C {lab_pin.sym} 1060 1100 0 1 {name=l98 sig_type=std_logic lab=gnd}
 T {replica base clamp} 1085 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 1350 0 1 {name=l99 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 1320 0 0 {name=l100 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 20 1290 0 1 {name=l101 sig_type=std_logic lab=nor_stack}
+C {lab_pin.sym} 20 1320 0 1 {name=l102 sig_type=std_logic lab=vcc}
+T {parks only once the foot is open} 45 1360 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 280 1290 0 1 {name=l103 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 240 1320 0 0 {name=l104 sig_type=std_logic lab=enf}
+C {lab_pin.sym} 280 1350 0 1 {name=l105 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 1320 0 1 {name=l106 sig_type=std_logic lab=gnd}
+T {parks only once the foot is open} 305 1360 0 0 0.18 0.18 {}

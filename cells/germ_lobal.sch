@@ -33,13 +33,13 @@ C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=gnd}
 T {250 ua, two tail fingers} 565 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MBOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MBOFF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {holds the tail off until the feet are on} 825 40 0 0 0.18 0.18 {}
+T {holds the tail off against the 250 ua feed} 825 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTAIL l=0.26u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=58.5p ad=57p ps=333.4u pd=322.8u}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
@@ -107,14 +107,14 @@ T {30 ohm} 825 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 440 0 0 {name=MC1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1060 410 0 1 {name=l53 sig_type=std_logic lab=lo}
-C {lab_pin.sym} 1020 440 0 0 {name=l54 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1020 440 0 0 {name=l54 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 1060 470 0 1 {name=l55 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1060 440 0 1 {name=l56 sig_type=std_logic lab=gnd}
 T {thick oxide, lo swings below ground when off} 1085 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1320 410 0 1 {name=l57 sig_type=std_logic lab=vbb}
-C {lab_pin.sym} 1280 440 0 0 {name=l58 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1280 440 0 0 {name=l58 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 1320 470 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1320 440 0 1 {name=l60 sig_type=std_logic lab=gnd}
 T {base clamp} 1345 480 0 0 0.18 0.18 {}

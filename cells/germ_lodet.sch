@@ -284,8 +284,8 @@ N 260 -450 260 -430 {lab=vcc}
 C {lab_pin.sym} 260 -450 0 1 {name=l87 sig_type=std_logic lab=vcc}
 N 260 -370 260 -350 {lab=pbias}
 C {lab_pin.sym} 260 -350 0 1 {name=l88 sig_type=std_logic lab=pbias}
-N 200 -400 220 -400 {lab=en}
-C {lab_pin.sym} 200 -400 0 0 {name=l89 sig_type=std_logic lab=en}
+N 200 -400 220 -400 {lab=en_k}
+C {lab_pin.sym} 200 -400 0 0 {name=l89 sig_type=std_logic lab=en_k}
 N 260 -400 280 -400 {lab=vcc}
 C {lab_pin.sym} 280 -400 0 1 {name=l90 sig_type=std_logic lab=vcc}
 T {pulls pmos bias up} 300 -360 0 0 0.2 0.2 {}
@@ -319,8 +319,8 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 N 20 -250 20 -230 {lab=vcc}
 C {lab_pin.sym} 20 -250 0 1 {name=l99 sig_type=std_logic lab=vcc}
-N 20 -170 20 -150 {lab=en_b}
-C {lab_pin.sym} 20 -150 0 1 {name=l100 sig_type=std_logic lab=en_b}
+N 20 -170 20 -150 {lab=en_stack}
+C {lab_pin.sym} 20 -150 0 1 {name=l100 sig_type=std_logic lab=en_stack}
 N -40 -200 -20 -200 {lab=en}
 C {lab_pin.sym} -40 -200 0 0 {name=l101 sig_type=std_logic lab=en}
 N 20 -200 40 -200 {lab=vcc}
@@ -706,3 +706,51 @@ C {lab_pin.sym} 240 700 0 0 {name=l230 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 280 730 0 1 {name=l231 sig_type=std_logic lab=park}
 C {lab_pin.sym} 280 700 0 1 {name=l232 sig_type=std_logic lab=gnd}
 T {parks the detector emitters} 305 740 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -200 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N 2900 -250 2900 -230 {lab=en_stack}
+C {lab_pin.sym} 2900 -250 0 1 {name=l233 sig_type=std_logic lab=en_stack}
+N 2900 -170 2900 -150 {lab=en_b}
+C {lab_pin.sym} 2900 -150 0 1 {name=l234 sig_type=std_logic lab=en_b}
+N 2840 -200 2860 -200 {lab=enf}
+C {lab_pin.sym} 2840 -200 0 0 {name=l235 sig_type=std_logic lab=enf}
+N 2900 -200 2920 -200 {lab=vcc}
+C {lab_pin.sym} 2920 -200 0 1 {name=l236 sig_type=std_logic lab=vcc}
+T {parks only once the foot is open} 2940 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 -200 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 3140 -250 3140 -230 {lab=en_b}
+C {lab_pin.sym} 3140 -250 0 1 {name=l237 sig_type=std_logic lab=en_b}
+N 3140 -170 3140 -150 {lab=gnd}
+C {lab_pin.sym} 3140 -150 0 1 {name=l238 sig_type=std_logic lab=gnd}
+N 3080 -200 3100 -200 {lab=enf}
+C {lab_pin.sym} 3080 -200 0 0 {name=l239 sig_type=std_logic lab=enf}
+N 3140 -200 3160 -200 {lab=gnd}
+C {lab_pin.sym} 3160 -200 0 1 {name=l240 sig_type=std_logic lab=gnd}
+T {parks only once the foot is open} 3180 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -200 0 0 {name=M52 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+N 3380 -250 3380 -230 {lab=vcc}
+C {lab_pin.sym} 3380 -250 0 1 {name=l241 sig_type=std_logic lab=vcc}
+N 3380 -170 3380 -150 {lab=en_k}
+C {lab_pin.sym} 3380 -150 0 1 {name=l242 sig_type=std_logic lab=en_k}
+N 3320 -200 3340 -200 {lab=en_b}
+C {lab_pin.sym} 3320 -200 0 0 {name=l243 sig_type=std_logic lab=en_b}
+N 3380 -200 3400 -200 {lab=vcc}
+C {lab_pin.sym} 3400 -200 0 1 {name=l244 sig_type=std_logic lab=vcc}
+T {bias held until parked} 3420 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -200 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+N 3620 -250 3620 -230 {lab=en_k}
+C {lab_pin.sym} 3620 -250 0 1 {name=l245 sig_type=std_logic lab=en_k}
+N 3620 -170 3620 -150 {lab=gnd}
+C {lab_pin.sym} 3620 -150 0 1 {name=l246 sig_type=std_logic lab=gnd}
+N 3560 -200 3580 -200 {lab=en_b}
+C {lab_pin.sym} 3560 -200 0 0 {name=l247 sig_type=std_logic lab=en_b}
+N 3620 -200 3640 -200 {lab=gnd}
+C {lab_pin.sym} 3640 -200 0 1 {name=l248 sig_type=std_logic lab=gnd}
+T {bias held until parked} 3660 -160 0 0 0.2 0.2 {}

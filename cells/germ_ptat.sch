@@ -7,8 +7,6 @@ E {}
 T {junction areas and perimeters from w and ng with 0.34 um end and 0.38 um shared diffusion} -300 -1240 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -1150 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -300 -1120 0 0 {name=p2 lab=gnd}
-C {ipin.sym} -300 -1090 0 0 {name=p3 lab=en}
-C {ipin.sym} -300 -1060 0 0 {name=p4 lab=enb}
 C {iopin.sym} -300 -1000 0 0 {name=p6 lab=gate}
 C {iopin.sym} -300 -970 0 0 {name=p7 lab=gate2}
 N 0 -1000 7000 -1000 {lab=vcc}
@@ -181,28 +179,14 @@ C {lab_pin.sym} 4400 -110 0 1 {name=l58 sig_type=std_logic lab=gnd}
 T {2.6 pF against what is left of the kick} 4540 -148 0 0 0.18 0.18 {}
 T {output} 4920 -1120 0 0 0.3 0.3 {}
 C {iopin.sym} 5000 -930 3 0 {name=p5 lab=iout}
-N 5000 -930 5000 -870 {lab=iout}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4980 -840 0 0 {name=MST l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=3.8p ps=41.36u pd=20.76u}
-C {lab_pin.sym} 4960 -840 0 0 {name=l59 sig_type=std_logic lab=en}
-C {lab_pin.sym} 5000 -840 0 1 {name=l60 sig_type=std_logic lab=gnd}
-T {cuts iout off while en is low} 5140 -848 0 0 0.18 0.18 {}
-N 5000 -810 5000 -730 {lab=dc}
-C {lab_pin.sym} 5000 -770 0 1 {name=l61 sig_type=std_logic lab=dc}
+N 5000 -930 5000 -730 {lab=iout}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4980 -700 0 0 {name=MCO l=0.7u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=22p ad=19p ps=124.4u pd=103.8u}
 C {lab_pin.sym} 4960 -700 0 0 {name=l62 sig_type=std_logic lab=cas}
 C {lab_pin.sym} 5000 -700 0 1 {name=l63 sig_type=std_logic lab=gnd}
 T {cascode, 0.7u for a gain near 30} 5140 -708 0 0 0.18 0.18 {}
-N 5000 -670 5000 -590 {lab=do}
+N 5000 -670 5000 -450 {lab=do}
 C {lab_pin.sym} 5000 -630 0 1 {name=l64 sig_type=std_logic lab=do}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4980 -560 0 0 {name=MSM l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 4960 -560 0 0 {name=l65 sig_type=std_logic lab=en}
-C {lab_pin.sym} 5000 -560 0 1 {name=l66 sig_type=std_logic lab=gnd}
-T {joins dm to do when en rises} 5140 -568 0 0 0.18 0.18 {}
-N 5000 -530 5000 -450 {lab=dm}
-C {lab_pin.sym} 5000 -490 0 1 {name=l67 sig_type=std_logic lab=dm}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4980 -420 0 0 {name=MO l=1u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=48.6p ad=45.6p ps=269.72u pd=249.12u}
 C {lab_pin.sym} 4960 -420 0 0 {name=l68 sig_type=std_logic lab=ref}
@@ -216,37 +200,8 @@ N 5000 -250 5000 -170 {lab=rb}
 C {lab_pin.sym} 5000 -210 0 1 {name=l71 sig_type=std_logic lab=rb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4980 -140 0 0 {name=MSW l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 4960 -140 0 0 {name=l72 sig_type=std_logic lab=swg}
+C {lab_pin.sym} 4960 -140 0 0 {name=l72 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 5000 -140 0 1 {name=l73 sig_type=std_logic lab=gnd}
-T {opens ro while en is low} 5140 -148 0 0 0.18 0.18 {}
+T {matches mswr in the reference foot} 5140 -148 0 0 0.18 0.18 {}
 N 5000 -110 5000 0 {lab=gnd}
 T {100 uA} 5015 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5780 -840 0 0 {name=MKD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 5760 -840 0 0 {name=l74 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5800 -840 0 1 {name=l75 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 5800 -870 0 1 {name=l76 sig_type=std_logic lab=do}
-C {lab_pin.sym} 5800 -810 0 1 {name=l77 sig_type=std_logic lab=cas}
-T {parks do at cas, so mco is off} 5940 -848 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5780 -700 0 0 {name=MK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 5760 -700 0 0 {name=l78 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 5800 -700 0 1 {name=l79 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 5800 -730 0 1 {name=l80 sig_type=std_logic lab=so}
-C {lab_pin.sym} 5800 -670 0 1 {name=l81 sig_type=std_logic lab=sk}
-T {parks so at rs while en is low} 5940 -708 0 0 0.18 0.18 {}
-C {sg13g2_pr/rhigh.sym} 6400 -560 0 0 {name=RK w=0.5u l=4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6400 -590 0 1 {name=l82 sig_type=std_logic lab=sk}
-C {lab_pin.sym} 6400 -530 0 1 {name=l83 sig_type=std_logic lab=rs}
-T {11k keeps edge charge out of rs} 6540 -568 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5780 -420 0 0 {name=MCP l=4u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.53p ad=1.53p ps=9.68u pd=9.68u}
-C {lab_pin.sym} 5760 -420 0 0 {name=l84 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 5800 -420 0 1 {name=l85 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 5800 -450 0 1 {name=l86 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 5800 -390 0 1 {name=l87 sig_type=std_logic lab=rb}
-T {returns to ref the charge mo takes when it turns on} 5940 -428 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 5800 -140 0 0 {name=RSWG w=0.5u l=5.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5800 -170 0 1 {name=l88 sig_type=std_logic lab=en}
-C {lab_pin.sym} 5800 -110 0 1 {name=l89 sig_type=std_logic lab=swg}
-T {delays msw until dm has landed} 5940 -148 0 0 0.18 0.18 {}

@@ -89,3 +89,17 @@ C {lab_pin.sym} 620 390 0 1 {name=l16 sig_type=std_logic lab=emn}
 C {lab_pin.sym} 620 450 0 1 {name=l17 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 620 420 0 1 {name=l18 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 580 420 0 0 {name=l19 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 420 0 0 {name=MSP l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 820 390 0 1 {name=l20 sig_type=std_logic lab=emp}
+C {lab_pin.sym} 780 420 0 0 {name=l21 sig_type=std_logic lab=en}
+C {lab_pin.sym} 820 450 0 1 {name=l22 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 820 420 0 1 {name=l23 sig_type=std_logic lab=gnd}
+T {emitter sink, about 25 ua, pulls emp off vcc before the foot closes} 845 460 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 420 0 0 {name=MSN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1020 390 0 1 {name=l24 sig_type=std_logic lab=emn}
+C {lab_pin.sym} 980 420 0 0 {name=l25 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1020 450 0 1 {name=l26 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1020 420 0 1 {name=l27 sig_type=std_logic lab=gnd}
+T {emitter sink} 1045 460 0 0 0.18 0.18 {}

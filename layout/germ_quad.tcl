@@ -7,7 +7,7 @@ snap internal
 
 # everything below is drawn about the bottom left device and shifted so the block starts at 0 0
 set shift_x 3.65
-set shift_y 4.08
+set shift_y 6.08
 
 proc at {x1 y1 x2 y2} {
     global shift_x shift_y
@@ -152,6 +152,46 @@ rect nsc 10.5 [expr {$clamp_y - 0.15}] 10.8 [expr {$clamp_y + 0.45}]
 rect metal1 10.5 [expr {$clamp_y - 0.15}] $right [expr {$clamp_y + 0.45}]
 rect metal1 $left [expr {$clamp_y + 0.1}] -2.05 [expr {$clamp_y + 0.9}]
 rect via1 -2.45 [expr {$clamp_y + 0.2}] -2.05 [expr {$clamp_y + 0.8}]
+
+# emitter sinks under the bottom row, each beside its riser, about 25 uA a side
+box values 0 0 0 0
+magic::gencell sg13g2::sg13_lv_nmos sink_probe w 0.3 l 2 nf 1 m 1 topc 1 botc 0 viagate 0
+select cell sink_probe
+set sink [lindex [lindex [lindex [what -list] 2] 0] 1]
+delete
+set sink_y -4.8
+set sinkp_x 3.3
+set sinkn_x [expr {$emp_x1 + $emn_x2 - $sinkp_x}]
+place $sink v $sinkp_x $sink_y
+place $sink 180 $sinkn_x $sink_y
+
+# enable down the left edge and along under the sinks
+set en_y1 [expr {$sink_y - 0.8}]
+set en_y2 [expr {$sink_y - 0.5}]
+rect metal2 -3.35 $en_y1 -3.05 [expr {$clamp_y - 0.195}]
+rect via1 -3.3 [expr {$clamp_y - 0.5}] -3.1 [expr {$clamp_y - 0.25}]
+rect via1 -3.3 [expr {$en_y1 + 0.05}] -3.1 [expr {$en_y2 - 0.05}]
+rect metal1 -3.4 $en_y1 [expr {$sinkn_x + 0.3}] $en_y2
+foreach x [list $sinkp_x $sinkn_x] {
+    rect metal1 [expr {$x - 0.98}] $en_y2 [expr {$x + 0.98}] [expr {$sink_y - 0.195}]
+}
+
+# sources up to the ring's ground line, their generated metal2 pads grown to the area rule
+foreach x [list [expr {$sinkp_x - 1.19}] [expr {$sinkn_x + 1.19}]] {
+    rect metal1 [expr {$x - 0.15}] [expr {$sink_y - 0.01}] [expr {$x + 0.15}] [expr {-$ring_top + 0.13}]
+    rect metal2 [expr {$x - 0.15}] [expr {$sink_y - 0.05}] [expr {$x + 0.15}] [expr {$sink_y + 0.45}]
+}
+
+# drains along metal2 onto the risers, their metal1 pads grown to the area rule
+foreach x [list [expr {$sinkp_x + 1.19}] [expr {$sinkn_x - 1.19}]] {
+    rect metal1 [expr {$x - 0.15}] [expr {$sink_y - 0.01}] [expr {$x + 0.15}] [expr {$sink_y + 0.34}]
+}
+rect metal2 [expr {$sinkp_x + 1.04}] [expr {$sink_y - 0.05}] [expr {$emp_x1 + 0.7}] [expr {$sink_y + 0.24}]
+rect metal2 [expr {$emp_x1 + 0.1}] [expr {$sink_y - 0.05}] [expr {$emp_x1 + 0.7}] [expr {$sink_y + 0.55}]
+rect via2 [expr {$emp_x1 + 0.2}] [expr {$sink_y + 0.05}] [expr {$emp_x1 + 0.6}] [expr {$sink_y + 0.45}]
+rect metal2 [expr {$emn_x2 - 0.7}] [expr {$sink_y - 0.05}] [expr {$sinkn_x - 1.04}] [expr {$sink_y + 0.24}]
+rect metal2 [expr {$emn_x2 - 0.7}] [expr {$sink_y - 0.05}] [expr {$emn_x2 - 0.1}] [expr {$sink_y + 0.55}]
+rect via2 [expr {$emn_x2 - 0.6}] [expr {$sink_y + 0.05}] [expr {$emn_x2 - 0.2}] [expr {$sink_y + 0.45}]
 
 # ports
 pin lop metal1 $left $lop_y1 [expr {$left + 0.4}] $lop_y2

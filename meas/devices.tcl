@@ -123,20 +123,20 @@ proc devices::Worst {results} {
     return $worst
 }
 
-# largest value of a measure of each device's three nodes, from a time on
-proc devices::Peak {table devices from measure} {
+# largest value of a measure of each device's three nodes, from a time on and up to another
+proc devices::Peak {table devices from measure {to Inf}} {
     set times [lindex $table 1 0]
     set results {}
     foreach device $devices {
         lassign $device name first second third
         set peak -Inf
         foreach time $times a [column $table $first] b [column $table $second] c [column $table $third] {
-            if {$time >= $from} {
+            if {$time >= $from && $time <= $to} {
                 set peak [expr {max($peak, [apply $measure $a $b $c])}]
             }
         }
         if {$peak == -Inf} {
-            error "no sample at or after [format %g $from] s"
+            error "no sample from [format %g $from] to [format %g $to] s"
         }
         lappend results $name $peak
     }
@@ -144,8 +144,8 @@ proc devices::Peak {table devices from measure} {
 }
 
 # largest collector-emitter voltage
-proc devices::vce {table devices {from -Inf}} {
-    Peak $table $devices $from {{collector base emitter} {expr {$collector - $emitter}}}
+proc devices::vce {table devices {from -Inf} {to Inf}} {
+    Peak $table $devices $from {{collector base emitter} {expr {$collector - $emitter}}} $to
 }
 
 # time-weighted mean of one node over a window, linear between samples
@@ -190,14 +190,14 @@ proc devices::gate {table devices {from -Inf}} {
 proc devices::figure {expression {folder ""}} {
     set fields [split $expression :]
     set kind [lindex $fields 0]
-    set forms {vce {2 3} vbe {4 4} gate {2 3}}
+    set forms {vce {2 4} vbe {4 4} gate {2 3}}
     if {![dict exists $forms $kind]} {
         error "unknown figure \"$kind\", expected vce, vbe or gate"
     }
     lassign [dict get $forms $kind] least most
     set count [expr {[llength $fields] - 1}]
     if {$count < $least || $count > $most} {
-        error "$kind takes $kind:FILE:LIST[expr {$kind eq "vbe" ? ":FROM:TO" : "?:FROM?"}]"
+        error "$kind takes $kind:FILE:LIST[dict get {vce ?:FROM?:TO?? vbe :FROM:TO gate ?:FROM?} $kind]"
     }
     set times {}
     foreach field [lrange $fields 3 end] {
@@ -210,7 +210,11 @@ proc devices::figure {expression {folder ""}} {
     if {$folder ne ""} {
         set path [file join $folder $path]
     }
-    set table [readtable $path]
+    variable tables
+    if {![info exists tables($path)]} {
+        set tables($path) [readtable $path]
+    }
+    set table $tables($path)
     set devices [readlist [lindex $fields 2]]
     if {[catch {$kind $table $devices {*}$times} result]} {
         error "$path: $result"

@@ -175,10 +175,20 @@ proc iftone::iip3 {path frequency1 frequency2 input {window 1e-9} {load 100.0}} 
 # last window that is off by more than the tolerance, windows starting at the edge every 0.1 ns
 # (at least one window after the edge, so never less than the window). A tone that is not
 # settled 2 ns before the end of the data gives no figure, because its final amplitude is unknown.
+# With an end time the data after it is left out, for a run that goes on to a later edge.
 
-proc iftone::settle {path frequency edge tolerance {window 1e-9} {load 100.0}} {
+proc iftone::settle {path frequency edge tolerance {window 1e-9} {load 100.0} {end ""}} {
     set wave [readwave $path]
     lassign $wave times values
+    if {$end ne ""} {
+        if {$end > [lindex $times end] || $end < [lindex $times 0]} {
+            error [format "%s: end at %g s is outside the data, %g to %g s" $path $end [lindex $times 0] [lindex $times end]]
+        }
+        set last [lsearch -sorted -real -bisect $times $end]
+        set times [lrange $times 0 $last]
+        set values [lrange $values 0 $last]
+        set wave [list $times $values]
+    }
     if {[catch {amplitude $wave $frequency $window} final]} {
         error "$path: $final"
     }
@@ -222,8 +232,11 @@ proc iftone::figure {expression {window 1e-9} {load 100.0} {folder ""}} {
         error "unknown figure \"$kind\", expected tone, peak, gain, compression, iip3 or settle"
     }
     set form [dict get $forms $kind]
+    if {$kind eq "settle" && [llength $fields] == [llength $form] + 2} {
+        lappend form END
+    }
     if {[llength $fields] != [llength $form] + 1} {
-        error "$kind takes $kind:[join $form :]"
+        error "$kind takes $kind:[join $form :][expr {$kind eq "settle" ? "?:END?" : ""}]"
     }
 
     set arguments {}
@@ -239,6 +252,9 @@ proc iftone::figure {expression {window 1e-9} {load 100.0} {folder ""}} {
         } else {
             lappend arguments [Number $field $name]
         }
+    }
+    if {[lindex $form end] eq "END"} {
+        return [settle {*}[lrange $arguments 0 end-1] $window $load [lindex $arguments end]]
     }
     $kind {*}$arguments $window $load
 }

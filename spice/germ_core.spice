@@ -6,11 +6,11 @@ xcore vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] se
 
 * the replica bias loop closes between vbias and vbase, which the stability bench opens
 .subckt germ_core_loop vcc gnd rfp rfn lo ifp ifn test iref en code[3] code[2] code[1] code[0] sel[1] sel[0] vbias vbase
-xptat vcc gnd en enb pref ptat ptat germ_ptat
+xptat vcc gnd pref ptat ptat germ_ptat
 xbias vcc gnd iref en enb vbias crep ibal ibif ibdet park enf enfb gfoot rfoot enf2 enf2b pref germ_bias
-xgm gnd rfp rfn emp emn vbase crep enb gfoot rfoot germ_gm
+xgm gnd rfp rfn emp emn vbase crep enfb gfoot rfoot germ_gm
 xbal vcc gnd lo lop lon ibal en park enf2b germ_lobal
-xquad vcc gnd emp emn lop lon outp outn enf germ_quad
+xquad vcc gnd emp emn lop lon outp outn en germ_quad
 xload vcc gnd outp outn ifcm germ_load
 xdac vcc gnd outp outn code[3] code[2] code[1] code[0] germ_dac
 xif vcc gnd outp outn ifp ifn ibif en park enf2 enf2b germ_ifamp

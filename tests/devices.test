@@ -37,6 +37,26 @@ test vce-1.4 {first alone peaks at 1.1 V, collector less emitter} -body {
     list $name [near $value 1.1]
 } -result {first 1}
 
+test vce-1.5 {from 0.5 to 0.9 ns the second device sits at 0.4 V and the first is worst at 1.0 V} -body {
+    lassign [devices::vce $table $two 0.5e-9 0.9e-9] name value
+    list $name [near $value 1.0 0.01]
+} -result {first 1}
+
+test vce-1.6 {up to 0.2 ns the second device's 1.5 V spike is worst, list in either order} -body {
+    lassign [devices::vce $table $two 0 0.2e-9] name value
+    lassign [devices::vce $table $swapped 0 0.2e-9] name2 value2
+    list $name [near $value 1.5] $name2 [near $value2 1.5]
+} -result {second 1 second 1}
+
+test vce-1.7 {a window between samples fails} -body {
+    devices::vce $table $two 0.501e-9 0.505e-9
+} -returnCodes error -match glob -result {no sample from 5.01e-10 to 5.05e-10 s}
+
+test vce-1.8 {the post command takes the end of the window as a fourth field} -body {
+    exec [info nameofexecutable] $script v=vce:[case devices_table.txt]:[case devices_two.txt]:0:0.2e-9
+} -result {v = 1.50000
+worst v: second}
+
 test vbe-1.1 {mean over one period: 0.03 V on first, -0.05 V on second, the magnitude 0.05 V wins} -body {
     lassign [devices::vbe $table $two 0.5e-9 1.5e-9] name value
     list $name [near $value 0.05 1e-4]

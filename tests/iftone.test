@@ -234,6 +234,27 @@ test settle-1.7 {a tone still growing at the end of the data fails} -body {
     iftone::settle [case tone_ramp.txt] 1e9 1e-9 0.5
 } -returnCodes error -match glob -result {*not settled 2 ns before the end*}
 
+test settle-1.8 {an end time leaves out a later cut: 3.9 ns as without the cut} -body {
+    expr {abs([iftone::settle [case tone_step_cut.txt] 1e9 1e-9 0.5 1e-9 100.0 8e-9] - 3.9) < 1e-6}
+} -result 1
+
+test settle-1.9 {without the end time the cut tone has no final amplitude} -body {
+    iftone::settle [case tone_step_cut.txt] 1e9 1e-9 0.5
+} -returnCodes error -match glob -result {*no tone at the end of the run}
+
+test settle-1.10 {an end time past the data fails} -body {
+    iftone::settle [case tone_step.txt] 1e9 1e-9 0.5 1e-9 100.0 9e-9
+} -returnCodes error -match glob -result {*end at 9e-09 s is outside the data*}
+
+test settle-1.11 {an end one window after the edge leaves nothing settled} -body {
+    iftone::settle [case tone_step.txt] 1e9 1e-9 0.5 1e-9 100.0 3e-9
+} -returnCodes error -match glob -result {*not settled 2 ns before the end*}
+
+test settle-1.12 {the post command takes the end as a fifth field} -body {
+    lassign [post -dir [file join $here cases] s=settle:tone_step_cut.txt:1e9:1e-9:0.5:8e-9] status output
+    list $status [expr {abs([lindex $output 2] - 3.9) < 1e-4}]
+} -result {0 1}
+
 test settle-1.5 {a missing file fails} -body {
     iftone::settle [case no_such_tone.txt] 1e9 1e-9 0.5
 } -returnCodes error -match glob -result {*no such file}

@@ -155,6 +155,6 @@ test mos-list-2.1 {a list that leaves out the balun's thin-oxide clamp is caught
     set listed [listed [file join $::root bench clamps_thin.txt]]
     set listed [lsearch -all -inline -not -glob $listed {xdut.xcore.xbal.xmc2 *}]
     lindex [compare [onLoRf {sg13_lv_nmos sg13_lv_pmos}] $listed] 0
-} -result {{xdut.xcore.xbal.xmc2 xdut.xcore.xbal.vbb xdut.xcore.xbal.enb xdut.xcore.xbal.tail}}
+} -result {{xdut.xcore.xbal.xmc2 xdut.xcore.xbal.vbb xdut.xcore.enf2b xdut.xcore.xbal.tail}}
 
 cleanupTests

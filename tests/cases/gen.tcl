@@ -199,6 +199,15 @@ for {set index 0} {$index <= 8000} {incr index} {
 }
 write tone_step.txt "1 GHz at 0.1 V peak to 4 ns, then 0.2 V, 0 to 8 ns at 1 ps" $lines
 
+# if tone as tone_step.txt, then cut off at 8 ns as by a falling enable, 0 to 10 ns at 1 ps
+set lines {}
+for {set index 0} {$index <= 10000} {incr index} {
+    set time [expr {1e-12 * $index}]
+    set amplitude [expr {$time < 4e-9 ? 0.1 : ($time < 8e-9 ? 0.2 : 0.0)}]
+    lappend lines [sample $time [expr {$amplitude * cos(2.0 * $pi * 1e9 * $time + 0.4)}]]
+}
+write tone_step_cut.txt "1 GHz at 0.1 V peak to 4 ns, 0.2 V to 8 ns, then none, 0 to 10 ns at 1 ps" $lines
+
 # if tone growing from 0.1 V to 0.2 V peak over the whole 8 ns at 1 ps, never settled
 set lines {}
 for {set index 0} {$index <= 8000} {incr index} {
