@@ -35,5 +35,15 @@ print vbc_replica_v
 print balun_drop_mv
 let tail_v = v(xdut.xcore.xbal.tail)
 print tail_v
+
+* gain-setting currents, from the devices' own operating points
+let gm_pair_ma = 1000*(@q.xdut.xcore.xgm.xq1.qnpn13g2[ic] + @q.xdut.xcore.xgm.xq2.qnpn13g2[ic])
+let balun_tail_ma = -1000*(@q.xdut.xcore.xbal.xq1.qnpn13g2[ie] + @q.xdut.xcore.xbal.xq2.qnpn13g2[ie])
+let if_pair_ma = 1000*(@q.xdut.xcore.xif.xq1.qnpn13g2[ic] + @q.xdut.xcore.xif.xq2.qnpn13g2[ic])
+let ptat_ua = 1e6*@n.xdut.xcore.xptat.xmst.nsg13_lv_nmos[ids]
+print gm_pair_ma
+print balun_tail_ma
+print if_pair_ma
+print ptat_ua
 .endc
 .end
