@@ -45,7 +45,7 @@ C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
 T {under 20 mv at 100 ua when off} 825 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREF l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-C {lab_pin.sym} 1320 30 0 1 {name=l21 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1320 30 0 1 {name=l21 sig_type=std_logic lab=ref_drain}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1320 -30 0 1 {name=l23 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vcc}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=vcc}
 T {cuts the pmos mirror when off} 45 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPIR l=0.5u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.48p ad=10.48p ps=61.24u pd=61.24u}
-C {lab_pin.sym} 280 250 0 1 {name=l29 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 280 250 0 1 {name=l29 sig_type=std_logic lab=replica_drain}
 C {lab_pin.sym} 240 220 0 0 {name=l30 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 280 190 0 1 {name=l31 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 280 220 0 1 {name=l32 sig_type=std_logic lab=vcc}
@@ -71,13 +71,13 @@ C {lab_pin.sym} 500 220 0 0 {name=l34 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 540 190 0 1 {name=l35 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 540 220 0 1 {name=l36 sig_type=std_logic lab=vcc}
 T {5 units, 250 uA to the balun} 565 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=MPIF l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.8p ad=7.6p ps=52.4u pd=43.8u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=MPIF l=0.5u w=38u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.36p ad=7.22p ps=50u pd=41.8u}
 C {lab_pin.sym} 800 250 0 1 {name=l37 sig_type=std_logic lab=ibif}
 C {lab_pin.sym} 760 220 0 0 {name=l38 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 800 190 0 1 {name=l39 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 800 220 0 1 {name=l40 sig_type=std_logic lab=vcc}
-T {10 units, 0.5 mA straight into the IF replica} 825 260 0 0 0.18 0.18 {}
+T {9.5 units, 0.48 mA into the IF replica, the pair as before the cascodes} 825 260 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MPDET l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1060 250 0 1 {name=l41 sig_type=std_logic lab=ibdet}
@@ -92,8 +92,8 @@ C {lab_pin.sym} 1280 220 0 0 {name=l46 sig_type=std_logic lab=pref}
 C {lab_pin.sym} 1320 190 0 1 {name=l47 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1320 220 0 1 {name=l48 sig_type=std_logic lab=vcc}
 T {one unit, 50 uA for the cascode gate} 1345 260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MGD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 20 410 0 1 {name=l49 sig_type=std_logic lab=gref}
 C {lab_pin.sym} -20 440 0 0 {name=l50 sig_type=std_logic lab=gref}
 C {lab_pin.sym} 20 470 0 1 {name=l51 sig_type=std_logic lab=gs}
@@ -106,13 +106,13 @@ C {lab_pin.sym} 500 440 0 0 {name=l56 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 540 470 0 1 {name=l57 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 540 440 0 1 {name=l58 sig_type=std_logic lab=gnd}
 T {pulls the gate down when off} 565 480 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MCAS l=0.13u w=13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.445p ad=2.47p ps=21.62u pd=14.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MCAS l=0.13u w=52u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.855p ad=9.88p ps=65.18u pd=58.08u}
 C {lab_pin.sym} 800 410 0 1 {name=l59 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 760 440 0 0 {name=l60 sig_type=std_logic lab=gref}
 C {lab_pin.sym} 800 470 0 1 {name=l61 sig_type=std_logic lab=crep}
 C {lab_pin.sym} 800 440 0 1 {name=l62 sig_type=std_logic lab=gnd}
-T {13x mgd, holds the replica collector} 825 480 0 0 0.18 0.18 {}
+T {13x mgd, holds the replica collector, low density for mpg headroom} 825 480 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 260 660 0 0 {name=CX model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 630 0 0 {name=l71 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 260 690 0 0 {name=l72 sig_type=std_logic lab=gnd}
@@ -127,21 +127,21 @@ T {parks the bias line when off} 565 700 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNS l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 20 1290 0 1 {name=l200 sig_type=std_logic lab=gs}
-C {lab_pin.sym} -20 1320 0 0 {name=l201 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -20 1320 0 0 {name=l201 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 20 1350 0 1 {name=l202 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 20 1320 0 1 {name=l203 sig_type=std_logic lab=gnd}
 T {sinks 100 uA, half through qd} 45 1360 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=MNQ l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 280 1290 0 1 {name=l204 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 240 1320 0 0 {name=l205 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 240 1320 0 0 {name=l205 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 280 1350 0 1 {name=l206 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 280 1320 0 1 {name=l207 sig_type=std_logic lab=gnd}
 T {50 uA through rq} 305 1360 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 1320 0 0 {name=RQ w=0.5u l=3.815u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 520 1320 0 0 {name=RQ w=0.5u l=128u model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1290 0 0 {name=l208 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 520 1350 0 0 {name=l209 sig_type=std_logic lab=qb}
-T {2.1k: the quad base level, less the vbe difference of qd} 565 1360 0 0 0.18 0.18 {}
+C {lab_pin.sym} 520 1350 0 0 {name=l209 sig_type=std_logic lab=rq_tap}
+T {2.1k rsil like the balun loads, so the drop follows theirs} 565 1360 0 0 0.18 0.18 {}
 C {sg13g2_pr/npn13G2.sym} 780 1320 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 1290 0 1 {name=l210 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 760 1320 0 0 {name=l211 sig_type=std_logic lab=qb}
@@ -292,3 +292,49 @@ C {lab_pin.sym} 280 2420 0 1 {name=l289 sig_type=std_logic lab=gnd}
 T {if and detector foot driver} 305 2460 0 0 0.18 0.18 {}
 C {opin.sym} -300 -220 0 0 {name=p117 lab=enf2b}
 C {iopin.sym} -300 -190 0 0 {name=p118 lab=pref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPRC l=0.26u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {lab_pin.sym} 1580 -30 0 1 {name=l300 sig_type=std_logic lab=ref_drain}
+C {lab_pin.sym} 1540 0 0 0 {name=l301 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} 1580 30 0 1 {name=l302 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 1580 0 0 1 {name=l303 sig_type=std_logic lab=vcc}
+T {cascode, puts the reference drain at the ibif level} 1605 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MCIR l=0.26u w=104u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.96p ad=20.96p ps=117.24u pd=117.24u}
+C {lab_pin.sym} 280 410 0 1 {name=l304 sig_type=std_logic lab=replica_drain}
+C {lab_pin.sym} 240 440 0 0 {name=l305 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} 280 470 0 1 {name=l306 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 280 440 0 1 {name=l307 sig_type=std_logic lab=vcc}
+T {13 units of mprc, mpir drain level with mpref} 305 480 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=MNF l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 800 630 0 1 {name=l308 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 760 660 0 0 {name=l309 sig_type=std_logic lab=ibif}
+C {lab_pin.sym} 800 690 0 1 {name=l310 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} 800 660 0 1 {name=l311 sig_type=std_logic lab=gnd}
+T {ibif less about one vsg of mprc} 825 700 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=MNB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1060 630 0 1 {name=l312 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} 1020 660 0 0 {name=l313 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1060 690 0 1 {name=l314 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1060 660 0 1 {name=l315 sig_type=std_logic lab=gnd}
+T {25 ua from iref to bias mnf} 1085 700 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MPN l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 20 1070 0 1 {name=l316 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 1100 0 0 {name=l317 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 20 1130 0 1 {name=l318 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 20 1100 0 1 {name=l319 sig_type=std_logic lab=vcc}
+T {one unit, ptat current for mns and mnq} 45 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=MND l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 280 1070 0 1 {name=l320 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 240 1100 0 0 {name=l321 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 280 1130 0 1 {name=l322 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 280 1100 0 1 {name=l323 sig_type=std_logic lab=gnd}
+T {same l as mns and mnq} 305 1140 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1300 1320 0 0 {name=RQT w=1u l=1.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 1290 0 0 {name=l324 sig_type=std_logic lab=rq_tap}
+C {lab_pin.sym} 1300 1350 0 0 {name=l325 sig_type=std_logic lab=qb}
+T {ptat drop for the vbe offset of qd, tracks t} 1345 1360 0 0 0.18 0.18 {}

@@ -28,11 +28,11 @@ C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {enable inverter} 305 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MBD l=0.26u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4p ad=1.9p ps=21.36u pd=10.76u}
-C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=ref_drain}
+C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=gnd}
-T {250 ua, two tail fingers} 565 40 0 0 0.18 0.18 {}
+T {250 ua, two tail fingers, drain at the tail level} 565 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MBOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=ib}
@@ -40,13 +40,13 @@ C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=enfb}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=gnd}
 T {holds the tail off until the feet are on} 825 40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTAIL l=0.26u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=58.5p ad=57p ps=333.4u pd=322.8u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MTAIL l=0.26u w=280u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=54.7p ad=53.2p ps=311.88u pd=301.28u}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=gnd}
-T {60 fingers of the mbd unit, 7.5 mA} 1085 40 0 0 0.18 0.18 {}
+T {56 fingers of the mbd unit, 7.2 mA as before the drain fix} 1085 40 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RTOP w=0.5u l=2.647u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 sig_type=std_logic lab=vbbt}
@@ -120,3 +120,24 @@ C {lab_pin.sym} 1320 440 0 1 {name=l60 sig_type=std_logic lab=gnd}
 T {base clamp} 1345 480 0 0 0.18 0.18 {}
 C {ipin.sym} -300 -490 0 0 {name=p108 lab=park}
 C {ipin.sym} -300 -460 0 0 {name=p109 lab=enfb}
+C {sg13g2_pr/npn13G2.sym} 0 660 0 0 {name=QBC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 630 0 1 {name=l61 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -20 660 0 0 {name=l62 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 20 690 0 1 {name=l63 sig_type=std_logic lab=ref_emitter}
+C {lab_pin.sym} 20 660 0 1 {name=l64 sig_type=std_logic lab=gnd}
+T {copy of q1 and q2, holds the mbd drain at the tail level} 45 700 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 260 660 0 0 {name=RBE w=2u l=1.6u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 630 0 0 {name=l65 sig_type=std_logic lab=ref_emitter}
+C {lab_pin.sym} 260 690 0 0 {name=l66 sig_type=std_logic lab=ref_drain}
+T {ptat drop for the density gap to q1 and q2} 305 700 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MBF l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 540 630 0 1 {name=l67 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 500 660 0 0 {name=l68 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 540 690 0 1 {name=l69 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 540 660 0 1 {name=l70 sig_type=std_logic lab=gnd}
+T {follower, keeps ib high enough for qbc} 565 700 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 780 660 0 0 {name=RBF w=0.5u l=40u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 630 0 0 {name=l71 sig_type=std_logic lab=tail_gate}
+C {lab_pin.sym} 780 690 0 0 {name=l72 sig_type=std_logic lab=gnd}
+T {bias of mbf} 825 700 0 0 0.18 0.18 {}

@@ -141,7 +141,7 @@ proc onLoRf {models} {
 test hbt-list-1.1 {every npn13G2 of every built cell stands in bench/hbt.txt with its nodes} -body {
     set found [hbts]
     list [llength $found] {*}[compare $found [listed [file join $::root bench hbt.txt]]]
-} -result {15 {} {}}
+} -result {16 {} {}}
 
 test mos-list-1.1 {every thin-oxide MOS on an LO or RF net stands in bench/clamps_thin.txt} -body {
     compare [onLoRf {sg13_lv_nmos sg13_lv_pmos}] [listed [file join $::root bench clamps_thin.txt]]
