@@ -3,9 +3,7 @@
 .param vt=1 it=0
 
 vcc vcc 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
-xptat vcc 0 en enb iout gate gate2 germ_ptat
+xptat vcc 0 iout gate gate2 germ_ptat
 vout iout load 0
 xload load load vcc vcc sg13_lv_pmos w=8u l=0.5u ng=2 m=1 as=1.36p ad=1.52p ps=9.88u pd=8.76u
 

@@ -48,17 +48,24 @@ is a square-law HBT detector with an unpumped replica for its baseline, buffered
 CMOS mux. The test sequencer (doc/sequencer.rst) selects what the mux puts on TEST, passes G to
 the DAC, or steps the code on every TCK in sweep mode.
 
-EN low cuts every bias but the PTAT reference's core, shunts IREF to GND, shorts every HBT base
-to its emitter and parks the emitter networks near 0.55 V. When EN rises, the replicas and the bias come up first, and the
-pairs' emitter feet close through RC delays, the transconductor's about 7 ns after EN and the
-IF amplifier's and the detector's 1.5 to 3 ns after it, so no HBT exceeds 1.5 V
-collector-emitter on the way. The sequencer is reset while EN is low.
+EN low opens the emitter feet of the transconductor, the IF amplifier and the detector, cuts
+the two large bias feeds, turns the balun's tail off, shunts IREF to GND, shorts every HBT base
+to its emitter and parks the emitter networks and the bias lines near 0.55 V. The PTAT reference
+and its output keep running, so the bias line pref stays at its level. When EN rises, the
+quad's clamps open and two small sinks (about 25 uA) pull the quad's emitters off VCC. The
+transconductor's foot closes once a sense of the reference current has passed about 60% of its
+value, and it closes over a few nanoseconds, so the collectors have come down before the
+transconductor conducts. The IF amplifier's and the detector's feet and the balun's tail follow
+on a second sense, after their bases have settled. When EN falls, every foot opens at once and
+the bases and emitters are parked only once their foot is open, on a park line that is always
+up. No HBT exceeds 1.5 V collector-emitter on any edge of EN, whatever its timing, and at
+power-up with EN tied to VCC the feet wait for the reference. The sequencer is reset while EN
+is low.
 
 The base-collector bias and the LO swing of this section are from the bias and conv benches of
 the clean-clone CI run of 2026-12-20 at commit e09b199, and the currents and the balun's drop
 from the operating points of the table in doc/bias.rst, all on the core with the four drawn
-blocks extracted (transistors). The delays of the feet are from the schematic runs of the enable notes in
-doc/failures.rst, not from that run.
+blocks extracted (transistors). The feet's closing times are from the scratch runs of the enable notes in doc/failures.rst.
 
 Pins
 ----
@@ -132,11 +139,13 @@ carrier, and 30 fF pads.
 Rules
 -----
 
-EN must be held low from power-up until VCC is within 1.5 to 1.6 V, and for at least 2 us
-after that, so the PTAT reference has started. Once EN has fallen it must stay low for at least
-100 ns before it rises again. A macro whose EN is tied to VCC gets no reset of
-its sequencer, which may then wake in sweep or hold mode and ignore G. After EN rises, the IF
-output is within 0.5 dB of its final level after the start-up time in the table below.
+EN may rise, fall or be tied to VCC at any time without harm to the analog core. Its one rule
+is the sequencer's reset (doc/sequencer.rst): EN must be low once VCC is within 1.5 to 1.6 V,
+for at least 10 ns or 4 TCK periods, whichever is longer. A macro whose EN is tied to VCC gets no
+reset of its sequencer, which may then wake in sweep or hold mode and ignore G.
+After EN rises, the IF output is within 0.5 dB of its final level after the start-up time in the
+table below. At power-up with EN high, the IF output comes up once the PTAT reference has
+started (the reference start-up time below).
 
 The sequencer is set by a frame on TDI, sampled on the rising edge of TCK: a start bit of 1,
 mode[1:0], sel[1:0] and an even parity bit over mode, sel and itself, most significant bit

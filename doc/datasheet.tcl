@@ -91,15 +91,19 @@ set entries {
     {"Supply power" "code 15, enabled" {logged conv power_mw} mW "transistors"}
     {"Supply current, disabled" "LO and RF applied" {logged off supply_off_ua} uA "transistors"}
     {"Start-up time" "EN rising to IF within 0.5 dB" {logged enable settle_ns} ns "transistors"}
+    {"Largest HBT Vce, power-up" "EN tied to VCC" {logged enable vce_powerup_v} V "transistors"}
+    {"Largest HBT Vce, EN rising" "after 1.5 us low, LO 0 dBm, RF -14 dBm" {logged enable vce_rise_v} V "transistors"}
+    {"Largest HBT Vce, EN falling" "LO 0 dBm, RF -14 dBm" {logged enable vce_fall_v} V "transistors"}
+    {"Largest HBT Vce, EN rising again" "10 ns after falling" {logged enable vce_again_v} V "transistors"}
     {"IF output common mode" "code 15" {logged conv if_cm_v} V "transistors"}
     {"IREF pin voltage" "1.5 V, 0 C" {logged bias iref_v} V "transistors"}
     {"Transconductor base-collector bias" "1.5 V, 0 C, LO idle" {withSamples vbc_transconductor vbc_transconductor_mismatch} V "transistors"}
     {"Largest HBT Vce, enabled" "RF -14 dBm, codes 0 and 15" {row vce_enabled} V "transistors"}
-    {"Largest HBT Vce, enable edge" "RF -14 dBm, LO 0 dBm" {row vce_enable_edge} V "transistors"}
+    {"Largest HBT Vce, edges of EN" "all four cases above" {row vce_enable_edge} V "transistors"}
     {"Largest HBT Vbe, disabled" "mean over LO periods" {row clamp_disabled} V "transistors"}
     {"Bias loop phase margin" "replica loop" {row bias_loop_stability} deg "transistors"}
-    {"Reference current" "PTAT output, enabled" {logged ptat iout_ua} uA "transistors"}
-    {"Reference start-up" "VCC at 90% to within 1%, EN low" {row ptat_start} ns "transistors"}
+    {"Reference current" "PTAT output" {logged ptat iout_ua} uA "transistors"}
+    {"Reference start-up" "VCC at 90% to within 1%, EN tied to VCC" {row ptat_start} ns "transistors"}
     {"Reference loop gain" "largest over frequency" {row ptat_loop_gain} dB "transistors"}
     {"Detector step at TEST" "LO 0 dBm to -6 dBm" {row lo_detector_step} mV "transistors"}
     {"Detector settling at TEST" "to 1 mV" {logged det settle_ns} ns "transistors"}

@@ -251,3 +251,40 @@ arithmetic. The findings and their fixes are below. No requirement was eased.
      - medium
      - Not repaired here; sized with the drawn wires in the work that draws the balun.
      - nothing yet (signoff/pending, current_density)
+   * - F1
+     - On the edges of EN the transconductor reached 1.457 V at fast_cold on the rise, the IF
+       pair 1.586 V on the fall with the LO and RF running, and the transconductor 1.685 V at
+       power-up with EN tied to VCC, because its feet closed on RC delays before the bias had
+       arrived and its collectors rested at VCC.
+     - high
+     - The reference's output stays on and pref is held while disabled. The transconductor's
+       foot closes on a sense of the reference's current, slowly, after sinks on the quad's
+       emitters have pulled its collectors off VCC. The IF and detector feet close on their own
+       sense after the first. On the fall the feet open at once and the bases and emitters are
+       parked only once each foot is open, on a park line that is always up.
+     - enable (vce_max_v over a power-up with EN tied to VCC, a rise after 1.5 us low, a fall
+       with the LO and RF running and a rise 10 ns later, at every corner)
+   * - F2
+     - The IF pair's PMOS feed ran in its linear region at the hot corners, and the balun's tail
+       device sat 0.3 V under its reference, so the gain-setting currents left their law by up
+       to 9.7%.
+     - medium
+     - The reference diode has a cascode whose gate follows the IF replica's collector, and the
+       replica feed a cascode on the same line. Errors against the law are now -7.2 to +4.4%.
+       The 2% goal is not met, for the base currents the replicas lose at the hot corners and
+       the balun's short-channel tail.
+     - doc/bias.rst (bias bench, gm_pair_ma, balun_tail_ma, if_pair_ma), signoff/pending
+       (mirror_law)
+   * - F3
+     - The replica's collector level came from IREF and the pair's from the PTAT current times
+       rsil, so their base-collector bias differed by 22 mV at slow_cold.
+     - low
+     - A PTAT sink through rsil and rppd sets the replica collector's level.
+     - bias (vbc_pair_v and vbc_replica_v, within 4.5 mV at every corner)
+   * - F8
+     - The failure notes gave the fault's source as sixteen fingers, the bias notes gave the
+       balun's tail as 7.5 mA and the reference as ready within 1 ns, and the CI time row named
+       an older run.
+     - low
+     - Each was rewritten at its place.
+     - doc/failures.rst, doc/bias.rst, signoff/pending

@@ -250,8 +250,8 @@ intercept rose by 0.5 dB. Drawn smaller together with the replica's, it fell by 
 Deeper base-collector bias, a smaller bias decoupling capacitor and larger base resistors moved
 it by less than 2 dB, a narrower foot switch by 2.4 dB and the pair drawn at Nx = 1 by 2.8 dB.
 The intercept follows the pair's current, so the planted fault draws the replica's reference
-source with one finger where sixteen are meant, which takes it to -11.5 dBm at tt
-(tests/faults/bias_replica_one_finger.patch). These were single runs of the transconductor's
+source with one finger where thirteen are meant (sixteen when the fault was first tried, which
+took it to -11.5 dBm at tt) (tests/faults/bias_replica_one_finger.patch). These were single runs of the transconductor's
 two-tone deck at tt with -25 dBm a tone (-20 dBm for the last).
 
 Bias mirrors enlarged for matching, three attempts
@@ -336,3 +336,81 @@ below are from scratch ngspice runs of the cell alone at the five corners.
    output device draws from its reference when it turns on gave 5 to 20% errors for tens of
    nanoseconds until a matched device on the output resistor's foot returned it, and with EN low
    up to 1 uA left iout until a series switch cut it.
+3. The output now runs whenever VCC is present too, so the bias line pref holds its level while
+   EN is low (see the enable notes below). With no switch left in the output, the devices that
+   served the switching (the series switches, the park devices and the charge return) are gone.
+
+Edges of EN at any timing
+-------------------------
+
+The review of the PTAT bias found three cases over 1.5 V collector-emitter: the transconductor at
+1.457 V on the rise at fast_cold, the IF pair at 1.586 V on the fall with the LO and RF running,
+and the transconductor at 1.685 V at power-up with EN tied to VCC. A scratch deck reproduced all
+three without the carriers on the core with the four drawn blocks extracted: a power-up with EN
+tied to VCC, then EN low until 1.5 us, high for 30 ns, low for 10 ns and high again, on 20 ps
+steps around the edges. The cases were the same: on the rise the transconductor's collectors
+rest at VCC, because the quad's clamps tie them to the quad's bases, and the transconductor's
+emitter can only sit one base-emitter voltage under its base, about 0.1 V, once it conducts, so
+the collectors must come down by some other way. On the fall the IF foot and its park switch
+were both on while the foot's gate slowly fell, so they shorted the park line to ground and the
+IF bias was pulled down with the foot still closed. The figures below are the largest Vce at
+fast_cold from that deck unless stated. The target was 1.40 V, 100 mV inside the limit.
+
+1. Sinks of about 13 uA on the quad's emitters, on while EN is high, with the quad's clamps
+   released by EN, and the park divider always on with 1.4 pF on the park line: the
+   transconductor fell under 1.2 V on every edge, but the IF pair still read 1.586 V on the fall.
+2. Each foot's gate driven from a NAND of EN and a sense of the reference current (a PMOS copy of
+   pref into an rhigh resistor), strong pull-downs on the foot gates, and the parks of each
+   block's bases and emitters released by EN but engaged only once its foot is open (a NOR of EN
+   and the foot's gate): the fall came to 1.20 V, but the IF pair read 1.456 V on the rise,
+   because its foot closed while pref was still slewing back from VCC and its base was 70 mV
+   short of its level.
+3. pref held while disabled: the reference's output left on and the two large feeds cut by PMOS
+   switches in their drains. The balun then read 1.59 V on the rise, because its reference's
+   short was too weak against its feed and its clamps held its emitters while its tail came on,
+   and the detector 1.55 V on the fall, because its bias was pulled before its foot opened.
+   With a 4 um short, the balun's clamps on the second stage's park signal, the detector's bias
+   held until it is parked and EN in the second stage's NAND, the IF pair still read 1.444 V on
+   the rise, its foot closing 2.5 ns after EN before its bases had settled.
+4. The second stage's delay after the first raised from 0.15 to 0.6 pF, and weak pull-ups on
+   both foot gates, so each foot closes over a few nanoseconds: every edge under 1.31 V, and the
+   transconductor no longer closed before the sinks had pulled its collectors down. At power-up
+   with EN tied to VCC, the IF pair read 1.43 V, because the senses tripped at 38% of the
+   reference's final current.
+5. The sense resistors shortened from 60 to 30 um, so the senses trip near 60%: 1.357 V at
+   power-up, the worst case, and 1.364 V once the mirror changes below were merged, at five
+   corners. The feet close 5 to 12 ns (the transconductor) and 11 to 18 ns (the others) after EN.
+
+With the carriers, on 0.5 ps steps, the enable bench reads the figures of the datasheet's table
+(see the end of these notes for the runs behind this cut).
+
+Bias mirrors on their law, three attempts
+-----------------------------------------
+
+The review found the IF amplifier's PMOS feed in its linear region at the hot corners and the
+balun's tail device 0.3 V under its reference, so the IF pair ran 8.9% and the balun's tail 8.5%
+under the law at slow_hot_fast_passives. All runs were `signoff sim` runs of the bias bench at
+each corner's own supply and temperature on the core with the four drawn blocks extracted.
+
+1. Wider or shorter PMOS units (8u/0.5u, 5u/0.4u) gained nothing.
+2. A cascode under the reference diode, whose gate follows the IF replica's collector through an
+   NMOS follower biased by IREF, and a cascode on the transconductor replica's feed on the same
+   gate line, so the reference and both large feeds see the same drain voltage. The balun's
+   reference got an HBT on its drain at the tail's level and a follower on the tail's gate. The
+   IF pair then came within -4.6 to +2.3% of the law, the balun's tail within -5.9 to +1.6%.
+   In the whole core the balun's loop overshot when its tail came on, drove its tail to 1.5 V
+   under its collectors, and read 1.44 to 1.55 V on the edges of EN, so the balun's part was
+   left out.
+3. A cascode on the balun's feed had 0.08 to 0.2 V of headroom and made
+   slow_hot_fast_passives worse (-8.5%).
+
+The best cut keeps the PMOS cascodes of attempt 2 and the balun as before, with its tail trimmed
+to 57 fingers for 7.2 mA at tt: -7.2 to +4.4% against the law (doc/bias.rst). The largest
+remaining causes are the base currents that the replicas lose at the hot wcs corners and the
+balun's short-channel tail. The miss stands in signoff/pending (mirror_law).
+
+The replica's collector level now comes from a PTAT sink through rsil and rppd. With the
+resistor first calibrated against the balun of attempt 2, the pair's and the replica's Vbc
+disagreed by up to 8.5 mV. RQT was then trimmed from 1.6 to 1.7 um, after trials between 1.5 and
+2.1 um, to within 4.5 mV at every corner in both the bias bench's runs at 1.5 V
+and 0 C and at each corner's own conditions.

@@ -30,9 +30,10 @@ compression for records too long for the transistors.
 
 Two more leaves bias the core. germ_ptat is a PTAT reference over rppd, whose 100 uA at 27 C the
 transconductor's replica, the balun's tail and the IF amplifier's replica copy, so their gm holds
-over temperature (doc/bias.rst). Its core runs whenever VCC is present and EN switches its
-output. germ_bias holds the PMOS mirrors, the MOS stage of the replica loop, the park divider
-and the delay of the pairs' feet; IREF sets the level of the replica's collector. The networks left of rfp/rfn and lo are off the core, in bench/fixture.spice, with inductor
+over temperature (doc/bias.rst). It and its output run whenever VCC is present. germ_bias holds
+the PMOS mirrors with their cascodes, the MOS stage of the replica loop, the park divider and the
+enable logic of the pairs' feet; IREF biases the follower that sets the mirrors' cascode level.
+The networks left of rfp/rfn and lo are off the core, in bench/fixture.spice, with inductor
 Q = 15 and capacitor Q = 30 at the carrier.
 
 The transconductor, the quad, the quad loads and the shunt array are drawn by one Magic script
@@ -40,9 +41,10 @@ each in layout/ (pictures in doc/img/). Each has its own configuration of kind a
 it with the kit's DRC deck and LVS and holds one row on the block alone, and every bench of the
 whole circuit simulates their extracted netlists (capacitance only) with the other blocks as
 schematics. While disabled, every HBT has its base shorted to its emitter and its emitter network
-parked near 0.55 V. When EN rises, the replicas and the bias come up first and the pairs' emitter
-feet close through RC delays, the transconductor's about 7 ns after EN and the others 1.5 to 3 ns
-after it (doc/failures.rst, enable notes), so no HBT exceeds 1.5 V collector-emitter on the way.
+parked near 0.55 V. The pairs' emitter feet close on a sense of their bias, the transconductor's
+first and slowly, after sinks on the quad's emitters have pulled its collectors off VCC, and open
+at once when EN falls, before anything is parked, so no HBT exceeds 1.5 V collector-emitter on
+any edge of EN or at power-up with EN tied to VCC (doc/datasheet.rst, doc/failures.rst).
 
 ## Results
 
