@@ -13,8 +13,8 @@ ven ens 0 pwl(0 0 10n 0 10.05n {vdd})
 vtck tcks 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
 
 * frame 1, 10, 01, 0 (sweep, detector on TEST), each bit set up 1 ns before its edge; the start
-* bit is taken at 23 ns and the frame lands at 33 ns
-vtdi tdis 0 pwl(0 0 22n 0 22.05n {vdd} 26n {vdd} 26.05n 0 30n 0 30.05n {vdd} 32n {vdd} 32.05n 0)
+* bit is taken at 33 ns, once the feet have closed at every corner, and the frame lands at 43 ns
+vtdi tdis 0 pwl(0 0 32n 0 32.05n {vdd} 36n {vdd} 36.05n 0 40n 0 40.05n {vdd} 42n {vdd} 42.05n 0)
 
 * G at 9, which sweep mode must ignore
 vg3 g3s 0 {vdd}
@@ -30,17 +30,17 @@ xdg2 g2s g2 germ_drive
 xdg1 g1s g1 germ_drive
 xdg0 g0s g0 germ_drive
 
-* rf and lo from 32 ns, one TCK ahead of the frame, both on whole cycles at that time
+* rf and lo from 42 ns, one TCK ahead of the frame, both on whole cycles at that time
 .param arf={2*sqrt(2*50*1e-3*10**(prf/10))} alo={2*sqrt(2*50*1e-3)}
-vrf rfs 0 dc 0 sin(0 {arf} 94g 32n)
+vrf rfs 0 dc 0 sin(0 {arf} 94g 42n)
 rrf rfs rf 50
-blo los 0 v = (time < 32n ? 0 : {alo}) * sin(2 * pi * 93g * time)
+blo los 0 v = (time < 42n ? 0 : {alo}) * sin(2 * pi * 93g * time)
 rlo los lsrc 50
 xrfnet rf rfp rfn germ_rf_net
 xlonet lsrc lo germ_lo_net
 
 * 0.5 ps steps while the carriers run, 20 ps before
-vstep stepc 0 pwl(0 0 31.8n 0 31.85n 1)
+vstep stepc 0 pwl(0 0 41.8n 0 41.85n 1)
 nstep stepc step_limit_sweep
 .model step_limit_sweep step_limit fine=0.5p coarse=20p
 
@@ -50,7 +50,7 @@ xtest test germ_test_load
 
 .save v(ifp) v(ifn)
 .control
-tran 0.5p 65n 32n 20p
+tran 0.5p 75n 42n 20p
 linearize v(ifp) v(ifn)
 wrdata sweep_if.txt v(ifp,ifn)
 .endc

@@ -30,9 +30,9 @@ proc main {} {
     runs::ngspice $folder [runs::deck $folder model_codes bench/model_codes.spice $parameters 0]
     set model [gains [file join $folder model_codes.txt] 2e-9 $prf]
 
-    # the transistors, code k from 33 + 2k ns, read over the second nanosecond of each code
+    # the transistors, code k from 43 + 2k ns, read over the second nanosecond of each code
     runs::ngspice $folder [runs::deck $folder sweep bench/sweep.spice [dict create prf $prf]]
-    set circuit [gains [file join $folder sweep_if.txt] 35e-9 $prf]
+    set circuit [gains [file join $folder sweep_if.txt] 45e-9 $prf]
 
     set figures [dict create]
     set code 0

@@ -23,11 +23,12 @@ capacitors come from Magic's generators.
        enb, gfoot and rfoot on the left edge
      - gm_rf, 22.0 mS at slow_hot (at least 20 mS)
    * - germ_quad
-     - 22.0 x 17.4
-     - 2 x 2 common centroid, each emitter pair on a diagonal, collectors in one column each
+     - 22.0 x 19.4
+     - 2 x 2 common centroid, each emitter pair on a diagonal, collectors in one column each;
+       the two emitter sinks mirrored about the centre line under the bottom row
      - emp and emn on the bottom edge, outp and outn on the top edge, lop, lon, en and gnd on
        the left edge, vcc on the right edge
-     - quad_transfer, -1.75 dB at slow_hot (at least -3 dB)
+     - quad_transfer, -1.82 dB at slow_hot (at least -3 dB)
    * - germ_load
      - 48.5 x 102.8
      - the two loads side by side, the MIMs outside them, the centre tap between them
@@ -40,7 +41,8 @@ capacitors come from Magic's generators.
      - outp and outn on the top corners, code[3:0] and vcc on the bottom edge
      - dac_range, 11.5 dB at slow_hot (at least 10 dB)
 
-The figures are from `signoff run` on each block's configuration on 2026-12-19. The blocks
+The figures are from `signoff run` on each block's configuration on 2026-12-19, the quad's on
+2026-12-20 after its emitter sinks were added. The blocks
 stack as they sit in the signal path: the transconductor at the bottom, the quad above its top
 edge, the loads above the quad, the shunt array beside the loads and the IF amplifier beyond it.
 The wire loads between blocks in spice/germ_core.spice are estimated from those pin positions.
