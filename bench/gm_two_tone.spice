@@ -9,9 +9,9 @@ ven ens 0 {vdd}
 xen ens en germ_drive
 
 * reference, bias and transconductor as the core connects them
-xptat vcc 0 en enb pref ptat ptat germ_ptat
+xptat vcc 0 pref ptat ptat germ_ptat
 xbias vcc 0 iref en enb vbias crep ibal ibif ibdet park enf enfb gfoot rfoot enf2 enf2b pref germ_bias
-xgm 0 rfp rfn emp emn vbias crep enb gfoot rfoot germ_gm
+xgm 0 rfp rfn emp emn vbias crep enfb gfoot rfoot germ_gm
 rbal ibal 0 1k
 rbif ibif 0 2k
 rbdet ibdet 0 10k
@@ -21,7 +21,7 @@ vlop lops 0 {vdd-0.05}
 vlon lons 0 {vdd-0.35}
 rlop lops lop 30
 rlon lons lon 30
-xquad vcc 0 emp emn lop lon outp outn enf germ_quad
+xquad vcc 0 emp emn lop lon outp outn en germ_quad
 xload vcc 0 outp outn ifcm germ_load
 xwemp emp 0 cparasitic C=2f
 xwemn emn 0 cparasitic C=2f

@@ -54,8 +54,8 @@ gives the reference's own current and each gain-setting current at the five sign
 each at its own supply and temperature, with its error against the law and against the
 reference's own ratio to its typical value. All figures are from one set of operating points,
 `signoff sim signoff/germ.toml bias --corner CORNER --samples 0 --at vdd=V --at temp=T`, run on
-the tree of the commit that brought this table, on the core with the four drawn blocks
-extracted (transistors). The balun's drop is one side's DC drop from VCC, the quad's base level.
+2026-12-20 on the cells of commit 5abefeb, on the core with the four drawn blocks extracted
+(transistors). The balun's drop is one side's DC drop from VCC, the quad's base level.
 
 .. list-table::
    :header-rows: 1

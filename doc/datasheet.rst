@@ -34,8 +34,10 @@ under VCC and swing the quad bases by about 200 mV peak at typical.
 The currents that set the gain (the transconductor's replica, the balun's tail and the IF
 amplifier's replica) are copies of an on-chip PTAT reference, 100 uA at 27 C over an rppd
 resistor, so they rise with absolute temperature and hold gm = I/VT, at 0.83 to 1.31 times
-their typical value over the process corners (doc/bias.rst). The reference's core runs
-whenever VCC is present and draws about 56 uA. IREF sets the level of the replica's collector.
+their typical value over the process corners (doc/bias.rst). The reference and its output run
+whenever VCC is present and draw about 156 uA. IREF biases the follower that
+sets the cascode level of the PMOS mirrors, and a PTAT sink sets the level of the replica's
+collector.
 
 The quad's loads are resistors to VCC with LO filter capacitors. The gain DAC places four
 binary-weighted differential shunts across the loads, each split around a PMOS switch. Bit k
