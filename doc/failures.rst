@@ -356,15 +356,16 @@ were both on while the foot's gate slowly fell, so they shorted the park line to
 IF bias was pulled down with the foot still closed. The figures below are the largest Vce at
 fast_cold from that deck unless stated. The target was 1.40 V, 100 mV inside the limit.
 
-1. Sinks of about 13 uA on the quad's emitters, on while EN is high, with the quad's clamps
-   released by EN, and the park divider always on with 1.4 pF on the park line: the
-   transconductor fell under 1.2 V on every edge, but the IF pair still read 1.586 V on the fall.
+1. Sinks of about 13 uA on the quad's emitters (25 uA as drawn), on while EN is high, with
+   the quad's clamps released by EN, and the park divider always on with 1.4 pF on the park
+   line: the transconductor fell under 1.2 V on every edge, but the IF pair still read 1.586 V
+   on the fall.
 2. Each foot's gate driven from a NAND of EN and a sense of the reference current (a PMOS copy of
    pref into an rhigh resistor), strong pull-downs on the foot gates, and the parks of each
    block's bases and emitters released by EN but engaged only once its foot is open (a NOR of EN
-   and the foot's gate): the fall came to 1.20 V, but the IF pair read 1.456 V on the rise,
-   because its foot closed while pref was still slewing back from VCC and its base was 70 mV
-   short of its level.
+   and the foot's gate): the IF pair's fall was cured, but the detector still read 1.50 V on the
+   fall, and the IF pair read 1.456 V on the rise, because its foot closed while pref was still
+   slewing back from VCC and its base was 70 mV short of its level.
 3. pref held while disabled: the reference's output left on and the two large feeds cut by PMOS
    switches in their drains. The balun then read 1.59 V on the rise, because its reference's
    short was too weak against its feed and its clamps held its emitters while its tail came on,
