@@ -382,8 +382,12 @@ fast_cold from that deck unless stated. The target was 1.40 V, 100 mV inside the
    power-up, the worst case, and 1.364 V once the mirror changes below were merged, at five
    corners. The feet close 5 to 12 ns (the transconductor) and 11 to 18 ns (the others) after EN.
 
-With the carriers, on 0.5 ps steps, the enable bench reads the figures of the datasheet's table
-(see the end of these notes for the runs behind this cut).
+With the LO at 0 dBm and the RF at -14 dBm on 0.5 ps steps, `signoff sim` runs of the enable
+bench at commit 39a10a1 read a largest Vce of 1.304, 1.288, 1.273, 1.347 and 1.364 V at tt,
+slow_cold, slow_hot, slow_hot_fast_passives and fast_cold. The power-up with EN tied to VCC is
+the worst case at tt and at the cold corners, and the fall at the hot ones. The IF output is
+within 0.5 dB of its final level 10.1 to 15.9 ns after EN rises. Every edge at every corner
+stays under the 1.40 V target.
 
 Bias mirrors on their law, three attempts
 -----------------------------------------
