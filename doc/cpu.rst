@@ -23,13 +23,13 @@ conversion gain by 0.33 dB, so it is not used.
 The sweep bench holds the step to 20 ps while the frame is shifted in with the LO off and to
 0.5 ps from 0.15 ns before the carriers start, through a Verilog-A device that bounds the step
 while its control input is high (bench/step_limit.va). ngspice keeps one maximum step for a
-whole transient, so without it the first 32 ns would run at 0.5 ps too. On a plain RC-diode
+whole transient, so without it the first 42 ns would run at 0.5 ps too. On a plain RC-diode
 deck the device and a 0.5 ps maximum step gave the same 8,008 time points.
 
 Ledger
 ------
 
-Wall seconds of each run in the clean-clone CI run of 2026-12-20 at commit e09b199, from its
+Wall seconds of each run in the clean-clone CI run of 2026-12-20 at commit 5ea4bf5, from its
 run folders (the first file a run writes to the last), with up to eight runs sharing eight
 cores.
 
@@ -42,77 +42,77 @@ cores.
      - Seconds a run
      - Seconds in all
    * - sweep
-     - ifpath, 4 ns conv, 11 ns transconductor two-tone and the model at 32 ns, then 65 ns of
-       the whole circuit with the sequencer (20 ps steps to 31.85 ns, 0.5 ps after)
+     - ifpath, 4 ns conv, 11 ns transconductor two-tone and the model at 32 ns, then 75 ns of
+       the whole circuit with the sequencer (20 ps steps to 41.85 ns, 0.5 ps after)
      - 5 corners
-     - 1817 to 2027, of which the whole circuit 1565 to 1754
-     - 9441
+     - 1924 to 2300, of which the whole circuit 1608 to 1949
+     - 10457
    * - enable
-     - VCC up from 0 with EN low for 2 us on 1 ns steps, then 24.5 ns on 0.5 ps steps from 1 ns
-       before EN rises
+     - VCC up from 0 with EN tied to it, EN low from 1.5 to 3 us on 1 ns steps, then 65 ns on
+       0.5 ps steps from 1 ns before EN rises (a rise, a fall 30 ns later, a rise 10 ns after)
      - 5 corners
-     - 736 to 787
-     - 3800
+     - 2140 to 2396
+     - 11248
    * - conv
      - 4 ns transient
      - 5 corners and 10 samples
-     - 110 to 126 (corners), 109 to 137 (samples)
-     - 1777
+     - 125 to 169 (corners), 117 to 133 (samples)
+     - 1949
    * - large
      - 3 ns and 6 ns transients
      - 5 corners
-     - 235 to 299
-     - 1294
+     - 270 to 355
+     - 1530
    * - det
      - 12 ns transient
      - 5 corners
-     - 222 to 282
-     - 1209
+     - 270 to 384
+     - 1583
    * - model
      - ifpath, 4 ns conv, 11 ns transconductor two-tone, the model's 10 ns two-tone
      - 5 corners
-     - 211 to 227
-     - 1106
+     - 287 to 307
+     - 1488
    * - noise
      - two .noise points and a 4 ns transient
      - 5 corners
-     - 98 to 114
-     - 524
+     - 123 to 192
+     - 816
    * - ifpath
      - 16 operating points and 1 GHz AC points
      - 5 corners and 10 samples
-     - 15 to 33
-     - 378
+     - 43 to 69 (corners), 30 to 60 (samples)
+     - 767
    * - off
      - 3 ns transient
      - 5 corners
-     - 65 to 68
-     - 335
+     - 72 to 142
+     - 527
    * - flow
      - the OpenROAD flow on two cores, timing at two corners, the kit's DRC deck
      - once
-     - 131
-     - 131
+     - 130
+     - 130
    * - ptat, ptat_loop, bias, stab, seq
-     - the reference's power-up and output edge, AC sweeps, operating points, Icarus
+     - the reference's power-up, AC sweeps, operating points, Icarus
      - 11, 5, 15, 5 and 1
-     - 0 to 4
-     - 95
+     - 0 to 16
+     - 104
 
-The benches took 335 minutes of run time in all, 157 of them in the sweep bench and 136 in its
-five whole-circuit runs. The sweep's rows now come first in the locked limits, so its five runs
-started at once and ended 34 minutes in, while the other benches shared the three cores left.
-The spec group ended 43.8 minutes in, with the model, det and noise benches last. The three
-faults then took 10.4 minutes, nearly all of it the model fault's five model benches, and the
-four configurations of the drawn blocks about 1 minute.
+The benches took 510 minutes of run time in all, 174 of them in the sweep bench (146 in its five
+whole-circuit runs) and 187 in the enable bench, whose 65 ns on 0.5 ps steps now cover a rise, a
+fall and a second rise where 24.5 ns covered one rise. The sweep's five runs started at once and
+ended 32 to 38 minutes in. The enable runs started 11 to 34 minutes in, as cores came free, and
+the last of them, at fast_cold, ended the spec group 72.6 minutes in. The three faults then took
+17.7 minutes, nearly all of it the model fault's five model benches, and the four
+configurations of the drawn blocks about 1 minute.
 
 CI
 --
 
-The clean-clone run of .ci/run on 2026-12-20 at commit e09b199, with an empty HOME and nothing
-else running, exited 0 after 55 min 29 s of wall time, well inside the 120 minutes that CI is
-allowed but not the 30 minutes that it aims at, and the row ci_time in signoff/pending says so.
-The five sweep runs are the longest, so by this run's figures CI cannot end much before 45
-minutes even with idle cores (34 minutes of sweep, then the model fault). On 2 cores the 335
-minutes of bench run time and the faults would take about three hours, against the 120 minutes
-allowed. That figure was not measured.
+The clean-clone run of .ci/run on 2026-12-20 at commit 5ea4bf5, with an empty HOME and nothing
+else running, exited 0 after 91 min 51 s of wall time, inside the 120 minutes that CI is allowed
+but not the 30 minutes that it aims at, and the row ci_time in signoff/pending says so. The
+enable runs are the longest (36 to 40 minutes each), so by this run's figures CI cannot end much
+before an hour even with idle cores. On 2 cores the 510 minutes of bench run time and the faults
+would take well over four hours, against the 120 minutes allowed. That figure was not measured.

@@ -24,7 +24,7 @@ Design
 
 The transconductor is a pair of npn13G2 (Nx = 3) with 10 ohm emitter resistors, biased at about
 1.9 mA a side at 27 C from a replica. Its devices run in moderate saturation, with their
-base-collector junction forward biased by 0.32 to 0.37 V at 1.5 V and 0 C over the process
+base-collector junction forward biased by 0.32 to 0.36 V at 1.5 V and 0 C over the process
 corners, which lets the transconductor, the quad and the loads stack within the 1.5 V supply. A
 MOS stage holds the replica's collector at a copy of the quad's base level less one
 base-emitter voltage, so the replica sees the pair's own base-collector bias. The LO balun is a
@@ -61,11 +61,13 @@ transconductor conducts. The IF amplifier's and the detector's feet and the balu
 on a second sense, after their bases have settled. When EN falls, every foot opens at once and
 the bases and emitters are parked only once their foot is open, on a park line that is always
 up. No HBT exceeds 1.5 V collector-emitter on any edge of EN, whatever its timing, and at
-power-up with EN tied to VCC the feet wait for the reference. The sequencer is reset while EN
-is low.
+power-up with EN tied to VCC the feet wait for the reference. While disabled the macro draws
+0.54 to 0.89 mA over the corners (0.65 mA at tt, the table below), most of it the reference's
+output and the small feeds that run into the shunts holding their blocks off, the price of a
+bias line that is ready the moment EN rises. The sequencer is reset while EN is low.
 
 The base-collector bias and the LO swing of this section are from the bias and conv benches of
-the clean-clone CI run of 2026-12-20 at commit e09b199, and the currents and the balun's drop
+the clean-clone CI run of 2026-12-20 at commit 5ea4bf5, and the currents and the balun's drop
 from the operating points of the table in doc/bias.rst, all on the core with the four drawn
 blocks extracted (transistors). The feet's closing times are from the scratch runs of the enable notes in doc/failures.rst.
 
@@ -172,7 +174,7 @@ conditions named, at every corner.
 
 .. generated characteristics
 
-.. list-table:: Electrical characteristics, clean-clone CI run of 2026-12-20 at commit e09b199
+.. list-table:: Electrical characteristics, clean-clone CI run of 2026-12-20 at commit 5ea4bf5
    :header-rows: 1
 
    * - Parameter
@@ -184,44 +186,44 @@ conditions named, at every corner.
      - Source
    * - Conversion gain
      - code 15, RF -30 dBm
-     - 7.73
-     - 11.6
-     - 13.8
+     - 7.8
+     - 11.7
+     - 13.6
      - dB
      - transistors
    * - Gain range, code 15 to code 0
      - IF path AC at 1 GHz, quad held switched
      - 11.7
      - 13.1
-     - 13.8
+     - 13.7
      - dB
      - transistors
    * - Smallest gain step
      - neighbouring codes
      - 0.45
      - 0.473
-     - 0.487
+     - 0.486
      - dB
      - transistors
    * - Gain compression
      - code 0, -30 to -14 dBm
-     - 0.247
-     - 0.476
-     - 0.638
+     - 0.237
+     - 0.465
+     - 0.625
      - dB
      - transistors
    * - Input IP3, two tones
      - code 0, 94.0 and 94.1 GHz
-     - -1.22
-     - 0.293
-     - 2.6
+     - -1.05
+     - 0.483
+     - 2.59
      - dBm
      - model
    * - Model against transistors
      - largest gain difference over the 16 codes
-     - 0.257
-     - 0.257
-     - 0.313
+     - 0.217
+     - 0.23
+     - 0.315
      - dB
      - model and transistors
    * - Rising steps in sweep mode
@@ -233,44 +235,72 @@ conditions named, at every corner.
      - transistors and logic
    * - LO leakage at the IF output
      - code 15, LO 0 dBm
-     - -125
-     - -90.8
-     - -48.1
+     - -108
+     - -91.1
+     - -47.2
      - dBm
      - transistors
    * - Noise figure, single sideband (estimate)
      - code 15, quad at its crossing point
-     - 15
-     - 17.5
-     - 20.8
+     - 15.2
+     - 17.6
+     - 20.7
      - dB
      - transistors, .noise
    * - Supply power
      - code 15, enabled
-     - 24.9
-     - 32.2
-     - 37.5
+     - 25.2
+     - 32.6
+     - 41.1
      - mW
      - transistors
    * - Supply current, disabled
      - LO and RF applied
-     - 69.6
-     - 88.3
-     - 119
+     - 536
+     - 649
+     - 893
      - uA
      - transistors
    * - Start-up time
      - EN rising to IF within 0.5 dB
-     - 11.6
-     - 14.3
-     - 16.4
+     - 10.1
+     - 13.9
+     - 15.9
      - ns
+     - transistors
+   * - Largest HBT Vce, power-up
+     - EN tied to VCC
+     - 1.22
+     - 1.3
+     - 1.36
+     - V
+     - transistors
+   * - Largest HBT Vce, EN rising
+     - after 1.5 us low, LO 0 dBm, RF -14 dBm
+     - 1.21
+     - 1.21
+     - 1.3
+     - V
+     - transistors
+   * - Largest HBT Vce, EN falling
+     - LO 0 dBm, RF -14 dBm
+     - 1.21
+     - 1.21
+     - 1.35
+     - V
+     - transistors
+   * - Largest HBT Vce, EN rising again
+     - 10 ns after falling
+     - 1.18
+     - 1.18
+     - 1.31
+     - V
      - transistors
    * - IF output common mode
      - code 15
-     - 0.811
+     - 0.783
      - 1.03
-     - 1.16
+     - 1.17
      - V
      - transistors
    * - IREF pin voltage
@@ -282,51 +312,51 @@ conditions named, at every corner.
      - transistors
    * - Transconductor base-collector bias
      - 1.5 V, 0 C, LO idle
-     - 0.321
-     - 0.337
-     - 0.368
+     - 0.323
+     - 0.331
+     - 0.356
      - V
      - transistors
    * - Largest HBT Vce, enabled
      - RF -14 dBm, codes 0 and 15
-     - 1.16
      - 1.17
-     - 1.21
+     - 1.17
+     - 1.24
      - V
      - transistors
-   * - Largest HBT Vce, enable edge
-     - RF -14 dBm, LO 0 dBm
-     - 1.26
-     - 1.38
-     - 1.46
+   * - Largest HBT Vce, edges of EN
+     - all four cases above
+     - 1.27
+     - 1.3
+     - 1.36
      - V
      - transistors
    * - Largest HBT Vbe, disabled
      - mean over LO periods
-     - 0.0114
-     - 0.014
-     - 0.0158
+     - 0.0127
+     - 0.0143
+     - 0.0161
      - V
      - transistors
    * - Bias loop phase margin
      - replica loop
-     - 73.2
-     - 78.1
-     - 85.2
+     - 77.8
+     - 82.1
+     - 89.1
      - deg
      - transistors
    * - Reference current
-     - PTAT output, enabled
-     - 99.2
+     - PTAT output
+     - 99.3
      - 100
      - 101
      - uA
      - transistors
    * - Reference start-up
-     - VCC at 90% to within 1%, EN low
-     - 782
-     - 970
-     - 1.07e+03
+     - VCC at 90% to within 1%, EN tied to VCC
+     - 793
+     - 931
+     - 1.02e+03
      - ns
      - transistors
    * - Reference loop gain
@@ -338,16 +368,16 @@ conditions named, at every corner.
      - transistors
    * - Detector step at TEST
      - LO 0 dBm to -6 dBm
-     - 73
-     - 97.5
-     - 110
+     - 71.3
+     - 98.1
+     - 111
      - mV
      - transistors
    * - Detector settling at TEST
      - to 1 mV
-     - 1.55
-     - 1.62
-     - 1.65
+     - 1.24
+     - 1.52
+     - 1.58
      - ns
      - transistors
 
@@ -367,7 +397,7 @@ AC response and scaled to one whole-circuit conversion at code 15.
 
 .. generated codes
 
-.. list-table:: Conversion gain by code in sweep mode (dB), clean-clone CI run of 2026-12-20 at commit e09b199
+.. list-table:: Conversion gain by code in sweep mode (dB), clean-clone CI run of 2026-12-20 at commit 5ea4bf5
    :header-rows: 1
 
    * - Code
@@ -378,117 +408,117 @@ AC response and scaled to one whole-circuit conversion at code 15.
      - fast_cold
      - model, tt
    * - 0
-     - -1.21
-     - -4.73
-     - -3.02
-     - -2.87
-     - 0.27
-     - -1.47
+     - -1.18
+     - -4.64
+     - -2.56
+     - -2.19
+     - 0.09
+     - -1.41
    * - 1
-     - -0.82
-     - -4.35
-     - -2.60
-     - -2.47
-     - 0.64
-     - -1.00
-   * - 2
-     - -0.38
-     - -3.92
+     - -0.78
+     - -4.25
      - -2.14
-     - -2.03
-     - 1.08
-     - -0.51
-   * - 3
-     - 0.12
-     - -3.43
-     - -1.64
-     - -1.53
-     - 1.59
-     - 0.02
-   * - 4
-     - 0.65
-     - -2.92
-     - -1.12
-     - -1.02
-     - 2.12
-     - 0.58
-   * - 5
-     - 1.24
-     - -2.34
-     - -0.54
-     - -0.46
-     - 2.72
-     - 1.18
-   * - 6
-     - 1.86
-     - -1.72
-     - 0.07
-     - 0.13
-     - 3.35
-     - 1.82
-   * - 7
-     - 2.55
-     - -1.04
-     - 0.73
-     - 0.77
-     - 4.06
-     - 2.51
-   * - 8
-     - 3.28
+     - -1.78
+     - 0.47
+     - -0.94
+   * - 2
      - -0.33
+     - -3.82
+     - -1.68
+     - -1.34
+     - 0.92
+     - -0.45
+   * - 3
+     - 0.17
+     - -3.33
+     - -1.18
+     - -0.85
      - 1.43
-     - 1.45
-     - 4.80
-     - 3.25
-   * - 9
-     - 4.10
-     - 0.48
-     - 2.21
-     - 2.20
-     - 5.65
-     - 4.07
-   * - 10
-     - 4.99
-     - 1.35
-     - 3.04
-     - 3.01
-     - 6.57
-     - 4.97
-   * - 11
-     - 5.99
-     - 2.34
-     - 3.97
+     - 0.08
+   * - 4
+     - 0.71
+     - -2.80
+     - -0.65
+     - -0.34
+     - 1.97
+     - 0.64
+   * - 5
+     - 1.30
+     - -2.22
+     - -0.08
+     - 0.23
+     - 2.57
+     - 1.24
+   * - 6
+     - 1.92
+     - -1.61
+     - 0.53
+     - 0.81
+     - 3.21
+     - 1.87
+   * - 7
+     - 2.62
+     - -0.93
+     - 1.19
+     - 1.46
      - 3.92
-     - 7.61
-     - 5.98
+     - 2.57
+   * - 8
+     - 3.34
+     - -0.21
+     - 1.88
+     - 2.13
+     - 4.66
+     - 3.30
+   * - 9
+     - 4.16
+     - 0.59
+     - 2.66
+     - 2.89
+     - 5.51
+     - 4.13
+   * - 10
+     - 5.05
+     - 1.46
+     - 3.49
+     - 3.69
+     - 6.43
+     - 5.02
+   * - 11
+     - 6.06
+     - 2.44
+     - 4.42
+     - 4.60
+     - 7.48
+     - 6.02
    * - 12
-     - 7.10
-     - 3.42
-     - 4.99
-     - 4.90
-     - 8.77
-     - 7.09
+     - 7.16
+     - 3.52
+     - 5.43
+     - 5.58
+     - 8.64
+     - 7.14
    * - 13
-     - 8.39
-     - 4.67
-     - 6.14
-     - 6.03
-     - 10.14
-     - 8.38
+     - 8.45
+     - 4.77
+     - 6.58
+     - 6.70
+     - 10.01
+     - 8.43
    * - 14
-     - 9.86
-     - 6.08
-     - 7.41
-     - 7.28
-     - 11.72
-     - 9.85
+     - 9.91
+     - 6.17
+     - 7.84
+     - 7.95
+     - 11.59
+     - 9.90
    * - 15
-     - 11.61
-     - 7.74
-     - 8.86
-     - 8.73
-     - 13.66
-     - 11.61
+     - 11.66
+     - 7.83
+     - 9.29
+     - 9.40
+     - 13.52
+     - 11.65
 
 .. end of generated codes
 
@@ -502,7 +532,7 @@ and -40 C (fast).
 
 .. generated areas
 
-.. list-table:: Areas, clean-clone CI run of 2026-12-20 at commit e09b199
+.. list-table:: Areas, clean-clone CI run of 2026-12-20 at commit 5ea4bf5
    :header-rows: 1
 
    * - Block
@@ -512,7 +542,7 @@ and -40 C (fast).
      - 2428
      - drawn layout
    * - germ_quad
-     - 382
+     - 426
      - drawn layout
    * - germ_load
      - 4981
@@ -530,7 +560,7 @@ Figures
 -------
 
 The plots are drawn by doc/plots.tcl (make plots) from the spec folder of the clean-clone CI run
-of 2026-12-20 at commit e09b199, and the layouts by doc/layout_png.py (make pictures) from the
+of 2026-12-20 at commit 5ea4bf5, and the layouts by doc/layout_png.py (make pictures) from the
 layouts that the same commit builds.
 
 .. figure:: img/gain_code.png

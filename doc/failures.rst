@@ -285,6 +285,11 @@ extracted core. The gain's spread is about as wide as before and has moved down 
 typical gain, 11.63 dB in that run. The reference's own output spreads by a sigma of 0.36% in
 the same run.
 
+With the held reference line, the mirror cascodes and the emitter sinks, the clean-clone CI run
+of 2026-12-20 at commit 5ea4bf5 gives 10.75 to 12.53 dB and 31.70 to 33.94 mW over the same 10
+seeds. The supply power at tt rose from 32.19 to 32.58 mW, and the worst sample from 33.29 to
+33.94 mW, 1.06 mW under the limit.
+
 Conversion gain at slow devices with fast passives
 --------------------------------------------------
 

@@ -4,7 +4,11 @@ Gain lineup over corners
 Conversion gain at code 15 falls by 3.9 dB from tt to slow_cold, which has been the thinnest
 corner since the gain-setting currents follow the PTAT reference. The whole-circuit figures
 below are from the clean-clone CI run of 2026-12-20 at commit e09b199, on the core with the
-four drawn blocks extracted. The currents are those of the table in doc/bias.rst.
+four drawn blocks extracted. The currents are those that doc/bias.rst gave at that commit,
+before the mirror cascodes; doc/bias.rst now gives those of the present cells, within 0.4% at
+tt. In the clean-clone CI run of commit 5ea4bf5 the conversion gain at code 15 reads 11.66,
+7.80, 9.10, 9.21 and 13.62 dB at the five corners, so slow_cold is still the thinnest, 1.80 dB
+over the limit.
 
 .. list-table::
    :header-rows: 1
