@@ -4,9 +4,10 @@ Bias
 The currents that set the conversion gain rise with absolute temperature. A PTAT reference,
 germ_ptat, sinks 100 uA at 27 C and typical process from pref, the gate line of the bias cell's
 PMOS mirrors, and every mirror on that line copies it: the transconductor's replica (13 units,
-0.65 mA), the balun's reference (5 units, 250 uA, mirrored 57 to 5 into its 7.2 mA tail), the IF
-amplifier's replica (9.5 units, 0.48 mA), the detector (50 uA), the reference of the replica
-collector's cascode (50 uA) and the sink that sets the replica collector's level (50 uA).
+0.65 mA), the balun's reference (5 units, 250 uA, mirrored 57 fingers to 2 into its 7.2 mA
+tail), the IF amplifier's replica (9.5 units, 0.48 mA), the detector (50 uA), the reference of
+the replica collector's cascode (50 uA) and the sink that sets the replica collector's level
+(50 uA).
 gm = I/VT then holds over temperature, where a fixed current lost about 1.5 dB a stage from 27
 to 85 C.
 
@@ -22,8 +23,8 @@ output run whenever VCC is present, because its weak-inversion gates (about 12 p
 to a microsecond to settle, and pref is held at its level while EN is low so that every feed is
 right the moment EN rises. EN cuts the two large feeds (the transconductor's replica and the IF
 amplifier's replica) with wide PMOS switches in their drains, which drop under 5 mV. The
-balun's, the detector's and the cascode reference's feeds run into the shunts that hold their
-blocks off. The standby current is given in the datasheet.
+balun's, the detector's, the cascode reference's and the collector-level sink's feeds run into
+the shunts that hold their blocks off. The standby current is given in the datasheet.
 
 Mirrors
 -------
@@ -125,8 +126,8 @@ The first percentage is against the law, the second against the reference's own 
 transconductor pair, the balun tail and the IF pair miss the 2% of the law at several corners.
 The largest remaining causes are the base currents that the replicas lose to their pairs, since
 beta falls at the hot wcs corners (in the runs that tried the mirrors, the IF replica received
-94.5% of its feed at slow_hot against 97.7% at tt), the PMOS reference and the IF feed running at the edge of saturation at the hot
-corners, and the balun's short-channel tail. Before this change the errors against the law were
+94.5% of its feed at slow_hot against 97.7% at tt), the PMOS reference and the IF feed running
+at the edge of saturation at the hot corners, and the balun's short-channel tail. Before this change the errors against the law were
 -2.6 to +3.0% for the transconductor, -8.5 to +6.4% for the balun's tail and -9.7 to +4.2% for
 the IF pair. The miss stands in signoff/pending with these figures.
 

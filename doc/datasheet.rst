@@ -54,14 +54,17 @@ EN low opens the emitter feet of the transconductor, the IF amplifier and the de
 the two large bias feeds, turns the balun's tail off, shunts IREF to GND, shorts every HBT base
 to its emitter and parks the emitter networks and the bias lines near 0.55 V. The PTAT reference
 and its output keep running, so the bias line pref stays at its level. When EN rises, the
-quad's clamps open and two small sinks (about 25 uA) pull the quad's emitters off VCC. The
+quad's clamps open and two small sinks (18 to 36 uA over the corners, 28 uA at tt, from
+operating points of the bias deck) pull the quad's emitters off VCC. The
 transconductor's foot closes once a sense of the reference current has passed about 60% of its
 value, and it closes over a few nanoseconds, so the collectors have come down before the
 transconductor conducts. The IF amplifier's and the detector's feet and the balun's tail follow
 on a second sense, after their bases have settled. When EN falls, every foot opens at once and
 the bases and emitters are parked only once their foot is open, on a park line that is always
-up. No HBT exceeds 1.5 V collector-emitter on any edge of EN, whatever its timing, and at
-power-up with EN tied to VCC the feet wait for the reference. While disabled the macro draws
+up. At power-up with EN tied to VCC the feet wait for the reference. In the enable bench no
+HBT exceeds 1.37 V collector-emitter at any corner, over a power-up with EN tied to VCC, a rise
+after 1.5 us low, a fall 30 ns after a rise and a rise 10 ns after a fall (the table below).
+Shorter pulses of EN were not simulated. While disabled the macro draws
 0.54 to 0.89 mA over the corners (0.65 mA at tt, the table below), most of it the reference's
 output and the small feeds that run into the shunts holding their blocks off, the price of a
 bias line that is ready the moment EN rises. The sequencer is reset while EN is low.
@@ -143,8 +146,8 @@ carrier, and 30 fF pads.
 Rules
 -----
 
-EN may rise, fall or be tied to VCC at any time without harm to the analog core. Its one rule
-is the sequencer's reset (doc/sequencer.rst): EN must be low once VCC is within 1.5 to 1.6 V,
+The analog core sets no rule on EN's timing. The cases above are the ones simulated, and a
+pulse of EN shorter than 10 ns was not. EN's one rule is the sequencer's reset (doc/sequencer.rst): EN must be low once VCC is within 1.5 to 1.6 V,
 for at least 10 ns or 4 TCK periods, whichever is longer. A macro whose EN is tied to VCC gets no
 reset of its sequencer, which may then wake in sweep or hold mode and ignore G.
 After EN rises, the IF output is within 0.5 dB of its final level after the start-up time in the

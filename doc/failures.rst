@@ -251,8 +251,8 @@ Deeper base-collector bias, a smaller bias decoupling capacitor and larger base 
 it by less than 2 dB, a narrower foot switch by 2.4 dB and the pair drawn at Nx = 1 by 2.8 dB.
 The intercept follows the pair's current, so the planted fault draws the replica's reference
 source with one finger where thirteen are meant (sixteen when the fault was first tried, which
-took it to -11.5 dBm at tt) (tests/faults/bias_replica_one_finger.patch). These were single runs of the transconductor's
-two-tone deck at tt with -25 dBm a tone (-20 dBm for the last).
+took it to -11.5 dBm at tt) (tests/faults/bias_replica_one_finger.patch). These were single
+runs of the transconductor's two-tone deck at tt with -25 dBm a tone (-20 dBm for the last).
 
 Bias mirrors enlarged for matching, three attempts
 --------------------------------------------------
@@ -361,10 +361,10 @@ were both on while the foot's gate slowly fell, so they shorted the park line to
 IF bias was pulled down with the foot still closed. The figures below are the largest Vce at
 fast_cold from that deck unless stated. The target was 1.40 V, 100 mV inside the limit.
 
-1. Sinks of about 13 uA on the quad's emitters (25 uA as drawn), on while EN is high, with
-   the quad's clamps released by EN, and the park divider always on with 1.4 pF on the park
-   line: the transconductor fell under 1.2 V on every edge, but the IF pair still read 1.586 V
-   on the fall.
+1. Sinks on the quad's emitters (NMOS half the width of the drawn ones), on while EN is
+   high, with the quad's clamps released by EN, and the park divider always on with 1.4 pF on
+   the park line: the transconductor fell under 1.2 V on every edge, but the IF pair still read
+   1.586 V on the fall.
 2. Each foot's gate driven from a NAND of EN and a sense of the reference current (a PMOS copy of
    pref into an rhigh resistor), strong pull-downs on the foot gates, and the parks of each
    block's bases and emitters released by EN but engaged only once its foot is open (a NOR of EN

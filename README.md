@@ -43,8 +43,9 @@ whole circuit simulates their extracted netlists (capacitance only) with the oth
 schematics. While disabled, every HBT has its base shorted to its emitter and its emitter network
 parked near 0.55 V. The pairs' emitter feet close on a sense of their bias, the transconductor's
 first and slowly, after sinks on the quad's emitters have pulled its collectors off VCC, and open
-at once when EN falls, before anything is parked, so no HBT exceeds 1.5 V collector-emitter on
-any edge of EN or at power-up with EN tied to VCC (doc/datasheet.rst, doc/failures.rst).
+at once when EN falls, before anything is parked. In the enable bench no HBT exceeds 1.37 V
+collector-emitter at any corner, over a power-up with EN tied to VCC, a rise after 1.5 us low, a
+fall and a rise 10 ns after it (doc/datasheet.rst, doc/failures.rst).
 
 ## Results
 
