@@ -62,8 +62,9 @@ transconductor conducts. The IF amplifier's and the detector's feet and the balu
 on a second sense, after their bases have settled. When EN falls, every foot opens at once and
 the bases and emitters are parked only once their foot is open, on a park line that is always
 up. At power-up with EN tied to VCC the feet wait for the reference. In the enable bench no
-HBT exceeds 1.37 V collector-emitter at any corner, over a power-up with EN tied to VCC, a rise
-after 1.5 us low, a fall 30 ns after a rise and a rise 10 ns after a fall (the table below).
+HBT exceeds 1.37 V collector-emitter at any corner, over a power-up from 0 V in 10 ns with EN
+tied to VCC, a rise after 1.5 us low, a fall 30 ns after a rise and a rise 10 ns after a fall
+(the table below).
 Shorter pulses of EN were not simulated. While disabled the macro draws
 0.54 to 0.89 mA over the corners (0.65 mA at tt, the table below), most of it the reference's
 output and the small feeds that run into the shunts holding their blocks off, the price of a
@@ -121,6 +122,8 @@ Operating conditions
      - Value
    * - Supply VCC
      - 1.5 to 1.6 V, 1.55 V typical
+   * - Supply ramp
+     - VCC rises from 0 V in 10 ns or longer
    * - Temperature
      - 0 to 85 C
    * - LO power at the LO port
@@ -142,6 +145,15 @@ The RF network is an LC lattice balun (200 pH and 15 fF) with an 85 pH shunt ind
 RFP and RFN, and the LO network is a 1 pF DC block and a 60 pH series inductor. Every
 characterisation below includes both, with inductor Q of 15 and capacitor Q of 30 at the
 carrier, and 30 fF pads.
+
+The characteristics below hold with the LO at 0 dBm. The conversion gain falls as the LO rises
+above 0 dBm, and at slow_cold an LO 3 dB above 0 dBm takes the conversion gain at code 15 below
+the specification's 6 dB. A supply ramp faster than 10 ns with EN high takes an HBT of the LO
+balun past 1.5 V collector-emitter, because the balun's base bias lags VCC on its 1 pF
+capacitor and its tail is still low when VCC arrives. A return of VCC from a dip within 1 ns
+does the same, and slower returns from a dip were not simulated. Both were found in runs of the
+whole core on the transistors with the LO power or the ramp changed, outside the sign-off
+benches.
 
 Rules
 -----
@@ -221,7 +233,7 @@ conditions named, at every corner.
      - 0.483
      - 2.59
      - dBm
-     - model
+     - model, note below
    * - Model against transistors
      - largest gain difference over the 16 codes
      - 0.217
@@ -272,7 +284,7 @@ conditions named, at every corner.
      - ns
      - transistors
    * - Largest HBT Vce, power-up
-     - EN tied to VCC
+     - EN tied to VCC, VCC from 0 V in 10 ns
      - 1.22
      - 1.3
      - 1.36
@@ -385,6 +397,10 @@ conditions named, at every corner.
      - transistors
 
 .. end of generated characteristics
+
+The input IP3 row is the model's: on the transistors, the whole core's two-tone intercept at tt
+reads -2.37 dBm, 2.7 dB under the model's at the same commit (make two_tone at tt at commit
+e09b199, doc/model.rst).
 
 The noise figure is an estimate from .noise with the quad held at its crossing point, because
 ngspice has no periodic noise analysis. It misses the 16 dB that the specification asks of its

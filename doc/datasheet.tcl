@@ -83,7 +83,7 @@ set entries {
     {"Gain range, code 15 to code 0" "IF path AC at 1 GHz, quad held switched" {withSamples gain_range gain_range_mismatch} dB "transistors"}
     {"Smallest gain step" "neighbouring codes" {withSamples gain_step gain_step_mismatch} dB "transistors"}
     {"Gain compression" "code 0, -30 to -14 dBm" {row compression_code0} dB "transistors"}
-    {"Input IP3, two tones" "code 0, 94.0 and 94.1 GHz" {row iip3_code0} dBm "model"}
+    {"Input IP3, two tones" "code 0, 94.0 and 94.1 GHz" {row iip3_code0} dBm "model, note below"}
     {"Model against transistors" "largest gain difference over the 16 codes" {row model_agreement} dB "model and transistors"}
     {"Rising steps in sweep mode" "TCK 2 ns" {row sweep_function} "" "transistors and logic"}
     {"LO leakage at the IF output" "code 15, LO 0 dBm" {withSamples lo_leakage lo_leakage_mismatch} dBm "transistors"}
@@ -91,7 +91,7 @@ set entries {
     {"Supply power" "code 15, enabled" {logged conv power_mw} mW "transistors"}
     {"Supply current, disabled" "LO and RF applied" {logged off supply_off_ua} uA "transistors"}
     {"Start-up time" "EN rising to IF within 0.5 dB" {logged enable settle_ns} ns "transistors"}
-    {"Largest HBT Vce, power-up" "EN tied to VCC" {logged enable vce_powerup_v} V "transistors"}
+    {"Largest HBT Vce, power-up" "EN tied to VCC, VCC from 0 V in 10 ns" {logged enable vce_powerup_v} V "transistors"}
     {"Largest HBT Vce, EN rising" "after 1.5 us low, LO 0 dBm, RF -14 dBm" {logged enable vce_rise_v} V "transistors"}
     {"Largest HBT Vce, EN falling" "LO 0 dBm, RF -14 dBm" {logged enable vce_fall_v} V "transistors"}
     {"Largest HBT Vce, EN rising again" "10 ns after falling" {logged enable vce_again_v} V "transistors"}

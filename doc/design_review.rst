@@ -288,3 +288,9 @@ arithmetic. The findings and their fixes are below. No requirement was eased.
      - low
      - Each was rewritten at its place.
      - doc/failures.rst, doc/bias.rst, signoff/pending
+   * - DS1
+     - The datasheet omitted the 0 dBm LO and the 10 ns supply ramp that its figures need, and
+       gave only the model's intercept.
+     - low
+     - Both conditions are stated, with the transistors' intercept beside the row.
+     - doc/datasheet.rst, by reading
