@@ -62,9 +62,8 @@ transconductor conducts. The IF amplifier's and the detector's feet and the balu
 on a second sense, after their bases have settled. When EN falls, every foot opens at once and
 the bases and emitters are parked only once their foot is open, on a park line that is always
 up. At power-up with EN tied to VCC the feet wait for the reference. In the enable bench no
-HBT exceeds 1.37 V collector-emitter at any corner, over a power-up from 0 V in 10 ns with EN
-tied to VCC, a rise after 1.5 us low, a fall 30 ns after a rise and a rise 10 ns after a fall
-(the table below).
+HBT exceeds 1.37 V collector-emitter at any corner, over a power-up with EN tied to VCC, a rise
+after 1.5 us low, a fall 30 ns after a rise and a rise 10 ns after a fall (the table below).
 Shorter pulses of EN were not simulated. While disabled the macro draws
 0.54 to 0.89 mA over the corners (0.65 mA at tt, the table below), most of it the reference's
 output and the small feeds that run into the shunts holding their blocks off, the price of a
